@@ -1,0 +1,80 @@
+* 16-row column timing: read and write windows closed by the timer and its replica
+.param per={vdd < 1.08 ? 100n : 20n}
+.param tr={per/200}
+.csparam vhalf={vdd/2}
+.csparam vlow={0.1*vdd}
+.csparam vsupply={vdd}
+.csparam t_idle={1.9*per}
+.csparam t_end={5.9*per}
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VBENCH vbench 0 {vdd}
+
+* CLOCK, RESET AND REGISTERED INPUTS
+* Address, RD, WR and data reach the blocks through kit flip-flops on CLK, as from the scrambler.
+VCLK clk_src 0 pulse(0 {vdd} {2*per} {tr} {tr} {per/2-tr} {per})
+VRST rst_src 0 pwl(0 0 {per} 0 {per+tr} {vdd})
+XIN_CLK clk clk_src vbench 0 sg13g2_buf_1
+XIN_RST rst_n rst_src vbench 0 sg13g2_buf_1
+VWR wr_src 0 pwl(0 0 {2*per-per/2} {0*vdd} {2*per-per/2+tr} {1*vdd} {4*per-per/2} {1*vdd} {4*per-per/2+tr} {0*vdd})
+XFF_WR wr clk wr_src rst_n vbench 0 sg13g2_dfrbpq_1
+VRD rd_src 0 pwl(0 0 {4*per-per/2} {0*vdd} {4*per-per/2+tr} {1*vdd})
+XFF_RD rd clk rd_src rst_n vbench 0 sg13g2_dfrbpq_1
+VA0 a0_src 0 pwl(0 0 {3*per-per/2} {0*vdd} {3*per-per/2+tr} {1*vdd} {4*per-per/2} {1*vdd} {4*per-per/2+tr} {0*vdd} {5*per-per/2} {0*vdd} {5*per-per/2+tr} {1*vdd})
+XFF_A0 a0 clk a0_src rst_n vbench 0 sg13g2_dfrbpq_1
+VWD wd_src 0 pwl(0 0 {3*per-per/2} {0*vdd} {3*per-per/2+tr} {1*vdd})
+XFF_WD wd clk wd_src rst_n vbench 0 sg13g2_dfrbpq_1
+
+
+* DECODER, TIMER, WRITE DRIVER AND COLUMN
+XDECODER 0 0 0 a0 wen_w wen_r
++ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vdd 0 row_decoder
+XTIMER clk rst_n rd wr rbl_rep wen_r wen_w pch_b sae vdd 0 timer
+XREPLICA_LOAD rbl_rep 0 replica_load
+XWRITE wd wbl wblb vdd 0 write_driver
+XCOL wbl wblb wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 pch_b sae rbl so vdd 0 column
+XOUT so 0 so_load vbench 0 sg13g2_xor2_1
+* The other 15 columns' loads and the wires that SAE, PCH_B and WEN cross in the macro
+XWIRE_SAE sae 0 cparasitic c=10.2f
+XWIRE_PCH_B pch_b 0 cparasitic c=10.2f
+XWIRE_WEN_R wen_r 0 cparasitic c=8.2f
+XWIRE_WEN_W wen_w 0 cparasitic c=8.2f
+
+* STORED PATTERN
+* Each write overturns the opposite value: row 0 starts at 1 and gets 0, row 1 starts at 0 and gets 1.
+.ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0
+.ic v(xcol.xb1.q)=0 v(xcol.xb1.qb)={vdd}
+
+.save v(so) v(sae) v(wwl0) v(wwl1) v(rbl_rep) v(xcol.xb0.q) v(xcol.xb0.qb) v(xcol.xb1.q) v(xcol.xb1.qb)
+.tran {tr} {6*per} 0 {per/400}
+
+.control
+set num_threads=1
+run
+* replica bitline just before the first access
+meas tran rep_idle find v(rbl_rep) at=$&t_idle
+* write of 0 over 1 in row 0, then 1 over 0 in row 1
+meas tran wwl0_fall when v(wwl0)=$&vhalf fall=1
+meas tran q0_fall when v(xcol.xb0.q)=$&vhalf fall=1
+meas tran qb0_rise when v(xcol.xb0.qb)=$&vhalf rise=1
+meas tran wwl1_fall when v(wwl1)=$&vhalf fall=1
+meas tran q1_rise when v(xcol.xb1.q)=$&vhalf rise=1
+meas tran qb1_fall when v(xcol.xb1.qb)=$&vhalf fall=1
+* read of the stored 0 in row 0: SO must be settled low before SAE falls
+meas tran so_low when v(so)=$&vlow fall=1
+meas tran sae_close when v(sae)=$&vhalf fall=2
+meas tran q0_end find v(xcol.xb0.q) at=$&t_end
+meas tran q1_end find v(xcol.xb1.q) at=$&t_end
+
+let read_slack_ns = 1e9*(sae_close - so_low)
+let slack0 = wwl0_fall - (q0_fall + qb0_rise + abs(q0_fall - qb0_rise))/2
+let slack1 = wwl1_fall - (q1_rise + qb1_fall + abs(q1_rise - qb1_fall))/2
+let write_slack_ns = 1e9*(slack0 + slack1 - abs(slack0 - slack1))/2
+let write_held = (q0_end < 0.1*vsupply) * (q1_end > 0.9*vsupply)
+let replica_idle_droop_mv = 1000*(vsupply - rep_idle)
+print read_slack_ns write_slack_ns write_held replica_idle_droop_mv
+.endc
+.end

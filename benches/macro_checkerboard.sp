@@ -1,0 +1,71 @@
+* sram16x16 writes and reads back a checkerboard
+.param per={vdd < 1.08 ? 100n : 20n}
+.param tr={per/200}
+.include tests/cases/checkerboard.spice
+.include cells/sram16x16.spice
+
+* SUPPLIES
+* The bench's own buffers and loads run from their own source, so VDD carries the macro alone.
+VDD vdd 0 {vdd}
+VBENCH vbench 0 {vdd}
+
+* INPUT BUFFERS
+XIN_CLK clk clk_src vbench 0 sg13g2_buf_1
+XIN_RST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
+XIN_CE ce ce_src vbench 0 sg13g2_buf_1
+XIN_WE we we_src vbench 0 sg13g2_buf_1
+XIN_A3 a3 a3_src vbench 0 sg13g2_buf_1
+XIN_A2 a2 a2_src vbench 0 sg13g2_buf_1
+XIN_A1 a1 a1_src vbench 0 sg13g2_buf_1
+XIN_A0 a0 a0_src vbench 0 sg13g2_buf_1
+XIN_D15 d15 d15_src vbench 0 sg13g2_buf_1
+XIN_D14 d14 d14_src vbench 0 sg13g2_buf_1
+XIN_D13 d13 d13_src vbench 0 sg13g2_buf_1
+XIN_D12 d12 d12_src vbench 0 sg13g2_buf_1
+XIN_D11 d11 d11_src vbench 0 sg13g2_buf_1
+XIN_D10 d10 d10_src vbench 0 sg13g2_buf_1
+XIN_D9 d9 d9_src vbench 0 sg13g2_buf_1
+XIN_D8 d8 d8_src vbench 0 sg13g2_buf_1
+XIN_D7 d7 d7_src vbench 0 sg13g2_buf_1
+XIN_D6 d6 d6_src vbench 0 sg13g2_buf_1
+XIN_D5 d5 d5_src vbench 0 sg13g2_buf_1
+XIN_D4 d4 d4_src vbench 0 sg13g2_buf_1
+XIN_D3 d3 d3_src vbench 0 sg13g2_buf_1
+XIN_D2 d2 d2_src vbench 0 sg13g2_buf_1
+XIN_D1 d1 d1_src vbench 0 sg13g2_buf_1
+XIN_D0 d0 d0_src vbench 0 sg13g2_buf_1
+
+* MACRO
+XDUT clk rst_n ce we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 sram16x16
+
+* OUTPUT LOADS
+XOUT_Q15 q15 q15_load vbench 0 sg13g2_buf_1
+XOUT_Q14 q14 q14_load vbench 0 sg13g2_buf_1
+XOUT_Q13 q13 q13_load vbench 0 sg13g2_buf_1
+XOUT_Q12 q12 q12_load vbench 0 sg13g2_buf_1
+XOUT_Q11 q11 q11_load vbench 0 sg13g2_buf_1
+XOUT_Q10 q10 q10_load vbench 0 sg13g2_buf_1
+XOUT_Q9 q9 q9_load vbench 0 sg13g2_buf_1
+XOUT_Q8 q8 q8_load vbench 0 sg13g2_buf_1
+XOUT_Q7 q7 q7_load vbench 0 sg13g2_buf_1
+XOUT_Q6 q6 q6_load vbench 0 sg13g2_buf_1
+XOUT_Q5 q5 q5_load vbench 0 sg13g2_buf_1
+XOUT_Q4 q4 q4_load vbench 0 sg13g2_buf_1
+XOUT_Q3 q3 q3_load vbench 0 sg13g2_buf_1
+XOUT_Q2 q2 q2_load vbench 0 sg13g2_buf_1
+XOUT_Q1 q1 q1_load vbench 0 sg13g2_buf_1
+XOUT_Q0 q0 q0_load vbench 0 sg13g2_buf_1
+
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.tran {tr} {36*per} 0 {per/100}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata q.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+rusage all
+.endc
+.end
