@@ -13,18 +13,23 @@ VBENCH vbench 0 {vdd}
 
 * CLOCK, RESET AND REGISTERED INPUTS
 * Address, RD, WR and data reach the blocks through kit flip-flops on CLK, as from the scrambler.
+* Their clock comes through two buffers and the load of the scrambler's 24 clock pins, as a routed
+* clock tree would bring it, while the timer takes CLK directly.
 VCLK clk_src 0 pulse(0 {vdd} {2*per} {tr} {tr} {per/2-tr} {per})
 VRST rst_src 0 pwl(0 0 {per} 0 {per+tr} {vdd})
 XIN_CLK clk clk_src vbench 0 sg13g2_buf_1
 XIN_RST rst_n rst_src vbench 0 sg13g2_buf_1
+XTREE1 clk_tree clk vbench 0 sg13g2_buf_2
+XTREE2 clk_ff clk_tree vbench 0 sg13g2_buf_2
+XWIRE_CLK_FF clk_ff 0 cparasitic c=30f
 VWR wr_src 0 pwl(0 0 {2*per-per/2} {0*vdd} {2*per-per/2+tr} {1*vdd} {4*per-per/2} {1*vdd} {4*per-per/2+tr} {0*vdd})
-XFF_WR wr clk wr_src rst_n vbench 0 sg13g2_dfrbpq_1
+XFF_WR wr clk_ff wr_src rst_n vbench 0 sg13g2_dfrbpq_1
 VRD rd_src 0 pwl(0 0 {4*per-per/2} {0*vdd} {4*per-per/2+tr} {1*vdd})
-XFF_RD rd clk rd_src rst_n vbench 0 sg13g2_dfrbpq_1
+XFF_RD rd clk_ff rd_src rst_n vbench 0 sg13g2_dfrbpq_1
 VA0 a0_src 0 pwl(0 0 {3*per-per/2} {0*vdd} {3*per-per/2+tr} {1*vdd} {4*per-per/2} {1*vdd} {4*per-per/2+tr} {0*vdd} {5*per-per/2} {0*vdd} {5*per-per/2+tr} {1*vdd})
-XFF_A0 a0 clk a0_src rst_n vbench 0 sg13g2_dfrbpq_1
+XFF_A0 a0 clk_ff a0_src rst_n vbench 0 sg13g2_dfrbpq_1
 VWD wd_src 0 pwl(0 0 {3*per-per/2} {0*vdd} {3*per-per/2+tr} {1*vdd})
-XFF_WD wd clk wd_src rst_n vbench 0 sg13g2_dfrbpq_1
+XFF_WD wd clk_ff wd_src rst_n vbench 0 sg13g2_dfrbpq_1
 
 
 * DECODER, TIMER, WRITE DRIVER AND COLUMN
@@ -36,7 +41,7 @@ XREPLICA_LOAD rbl_rep 0 replica_load
 XWRITE wd wbl wblb vdd 0 write_driver
 XCOL wbl wblb wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 pch_b sae rbl so vdd 0 column
-XOUT so 0 so_load vbench 0 sg13g2_xor2_1
+XOUT so_load so 0 vbench 0 sg13g2_xor2_1
 * The other 15 columns' loads and the wires that SAE, PCH_B and WEN cross in the macro
 XWIRE_SAE sae 0 cparasitic c=10.2f
 XWIRE_PCH_B pch_b 0 cparasitic c=10.2f
@@ -48,7 +53,9 @@ XWIRE_WEN_W wen_w 0 cparasitic c=8.2f
 .ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0
 .ic v(xcol.xb1.q)=0 v(xcol.xb1.qb)={vdd}
 
-.save v(so) v(sae) v(wwl0) v(wwl1) v(rbl_rep) v(xcol.xb0.q) v(xcol.xb0.qb) v(xcol.xb1.q) v(xcol.xb1.qb)
+.save v(so) v(sae) v(wwl0) v(wwl1) v(rwl0) v(rwl1) v(wen_w) v(wen_r) v(wbl) v(rbl_rep)
++ v(xtimer.clk_delayed) v(xtimer.access) v(xdecoder.pre_low0) v(xdecoder.pre_low1)
++ v(xcol.xb0.q) v(xcol.xb0.qb) v(xcol.xb1.q) v(xcol.xb1.qb)
 .tran {tr} {6*per} 0 {per/400}
 
 .control
@@ -69,12 +76,41 @@ meas tran sae_close when v(sae)=$&vhalf fall=2
 meas tran q0_end find v(xcol.xb0.q) at=$&t_end
 meas tran q1_end find v(xcol.xb1.q) at=$&t_end
 
+* start: address, data and RD or WR settled before the word line opens
+meas tran access_set when v(xtimer.access)=$&vhalf rise=1
+meas tran clock_delayed when v(xtimer.clk_delayed)=$&vhalf rise=1
+meas tran address_row1 when v(xdecoder.pre_low1)=$&vhalf rise=1
+meas tran write_row1 when v(wen_w)=$&vhalf rise=2
+meas tran data_row1 when v(wbl)=$&vhalf rise=1
+meas tran wwl1_rise when v(wwl1)=$&vhalf rise=1
+meas tran address_row0 when v(xdecoder.pre_low0)=$&vhalf rise=1
+meas tran read_row0 when v(wen_r)=$&vhalf rise=1
+meas tran address_row1_again when v(xdecoder.pre_low1)=$&vhalf rise=2
+meas tran read_row1 when v(wen_r)=$&vhalf rise=2
+meas tran wwl0_rise when v(wwl0)=$&vhalf rise=1
+meas tran rwl0_rise when v(rwl0)=$&vhalf rise=1
+
 let read_slack_ns = 1e9*(sae_close - so_low)
+let read_window_log = ln((sae_close - rwl0_rise)/(so_low - rwl0_rise))
 let slack0 = wwl0_fall - (q0_fall + qb0_rise + abs(q0_fall - qb0_rise))/2
 let slack1 = wwl1_fall - (q1_rise + qb1_fall + abs(q1_rise - qb1_fall))/2
 let write_slack_ns = 1e9*(slack0 + slack1 - abs(slack0 - slack1))/2
-let write_held = (q0_end < 0.1*vsupply) * (q1_end > 0.9*vsupply)
+let window0 = ln((wwl0_fall - wwl0_rise)/((q0_fall + qb0_rise + abs(q0_fall - qb0_rise))/2 - wwl0_rise))
+let window1 = ln((wwl1_fall - wwl1_rise)/((q1_rise + qb1_fall + abs(q1_rise - qb1_fall))/2 - wwl1_rise))
+let write_window_log = (window0 + window1 - abs(window0 - window1))/2
+let write_held = (q0_end lt 0.1*vsupply) * (q1_end gt 0.9*vsupply)
+let start1 = clock_delayed - access_set
+let start2 = write_row1 - address_row1
+let start3 = wwl1_rise - data_row1
+let start4 = read_row0 - address_row0
+let start5 = read_row1 - address_row1_again
+let start12 = (start1 + start2 - abs(start1 - start2))/2
+let start34 = (start3 + start4 - abs(start3 - start4))/2
+let start1234 = (start12 + start34 - abs(start12 - start34))/2
+let start_slack_ns = 1e9*(start1234 + start5 - abs(start1234 - start5))/2
 let replica_idle_droop_mv = 1000*(vsupply - rep_idle)
-print read_slack_ns write_slack_ns write_held replica_idle_droop_mv
+print read_slack_ns read_window_log write_slack_ns write_window_log write_held
+print start_slack_ns replica_idle_droop_mv
+quit
 .endc
 .end

@@ -26,7 +26,7 @@ XDECODER a0 a0 a0 a0 0 wen_r
 XWRITE wd wbl wblb vdd 0 write_driver
 XCOL wbl wblb wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 pch_b sae rbl so vdd 0 column
-XOUT so a0 so_load vbench 0 sg13g2_xor2_1
+XOUT so_load so a0 vbench 0 sg13g2_xor2_1
 
 * ROWS 16 TO 63
 * Read ports of unaccessed cells storing 1 (QB low), on 48 rows of Metal2 at 3.2 um and 0.16 fF/um.
@@ -106,12 +106,13 @@ ITEST rbl 0 pwl(0 0 {2.6*per} 0 {2.6*per+tr} {itest})
 .tran {tr} {3.5*per} 0 {per/200}
 .meas tran t_access trig v(rwl0) val={vdd/2} rise=1 targ v(so) val={vdd/2} fall=1
 .meas tran t_access_ns param='t_access*1e9'
-.meas tran t_high trig at={2.6*per} targ v(rbl) val={0.9*vdd} fall=1
-.meas tran t_low trig at={2.6*per} targ v(rbl) val={0.7*vdd} fall=1
+.meas tran t_high when v(rbl)={0.9*vdd} fall=1 td={2.6*per}
+.meas tran t_low when v(rbl)={0.7*vdd} fall=1 td={2.6*per}
 .meas tran rbl_cap_ff param='itest*(t_low-t_high)/(0.2*vdd)*1e15'
 
 .control
 set num_threads=1
 run
+quit
 .endc
 .end

@@ -35,7 +35,7 @@ XREPLICA_LOAD4 rbl_rep 0 replica_load
 XWRITE wd wbl wblb vdd 0 write_driver
 XCOL wbl wblb wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 pch_b sae rbl so vdd 0 column
-XOUT so 0 so_load vbench 0 sg13g2_xor2_1
+XOUT so_load so 0 vbench 0 sg13g2_xor2_1
 * The other 15 columns' sense buffers and the wires that SAE, PCH_B and WEN_R cross in the macro
 XWIRE_SAE sae 0 cparasitic c=10.2f
 XWIRE_PCH_B pch_b 0 cparasitic c=10.2f
@@ -130,10 +130,15 @@ VFORCE force 0 {vdd}
 set num_threads=1
 run
 meas tran rwl_one when v(rwl0)=$&vhalf rise=1
+set rwl_one = $&rwl_one
 meas tran sae_one when v(sae)=$&vhalf fall=2
+set sae_one = $&sae_one
 meas tran v_one find v(rbl) when v(sae)=$&vhalf fall=2
+set v_one = $&v_one
 meas tran v_start find v(rbl) when v(rwl0)=$&vhalf rise=1
+set v_start = $&v_start
 meas tran v_zero find v(rbl) when v(sae)=$&vhalf fall=3
+set v_zero = $&v_zero
 
 * unscrambled, every other cell stores 0 while row 0 (a 1) is read
 alterparam stored_even=0
@@ -141,6 +146,7 @@ alterparam stored_odd=0
 reset
 run
 meas tran v_one_plain find v(rbl) when v(sae)=$&vhalf fall=2
+set v_one_plain = $&v_one_plain
 
 * unscrambled, every other cell stores 1 while row 1 (a 0) is read
 alterparam stored_even=1
@@ -148,21 +154,25 @@ alterparam stored_odd=1
 reset
 run
 meas tran v_zero_plain find v(rbl) when v(sae)=$&vhalf fall=3
+set v_zero_plain = $&v_zero_plain
 
 * trip point of this sample's sense buffer
 alter rforce 1
 dc vforce 0 $&vsupply 0.001
 meas dc trip when v(xcol.xsense.sense)=$&vhalf
+set trip = $&trip
 
-let margin_one_mv = 1000*(v_one - trip)
-let margin_zero_mv = 1000*(trip - v_zero)
-let margin_one_plain_mv = 1000*(v_one_plain - trip)
-let margin_zero_plain_mv = 1000*(trip - v_zero_plain)
-let droop_mv = 1000*(v_start - v_one)
-let window_ns = 1e9*(sae_one - rwl_one)
-let margin_one_60ns_mv = 1000*(v_start - trip) - droop_mv*60/window_ns
-let trip_mv = 1000*trip
+* each measure is kept as a variable, since reset and later runs move the plots
+let margin_one_mv = 1000*($v_one - $trip)
+let margin_zero_mv = 1000*($trip - $v_zero)
+let margin_one_plain_mv = 1000*($v_one_plain - $trip)
+let margin_zero_plain_mv = 1000*($trip - $v_zero_plain)
+let droop_mv = 1000*($v_start - $v_one)
+let window_ns = 1e9*($sae_one - $rwl_one)
+let margin_one_60ns_mv = 1000*($v_start - $trip) - droop_mv*60/window_ns
+let trip_mv = 1000*$trip
 print margin_one_mv margin_zero_mv margin_one_plain_mv margin_zero_plain_mv
 print droop_mv window_ns margin_one_60ns_mv trip_mv
+quit
 .endc
 .end

@@ -40,25 +40,25 @@ XDUT clk rst_n ce we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 sram16x16
 
 * OUTPUT LOADS
-XOUT_Q15 q15 q15_load vbench 0 sg13g2_buf_1
-XOUT_Q14 q14 q14_load vbench 0 sg13g2_buf_1
-XOUT_Q13 q13 q13_load vbench 0 sg13g2_buf_1
-XOUT_Q12 q12 q12_load vbench 0 sg13g2_buf_1
-XOUT_Q11 q11 q11_load vbench 0 sg13g2_buf_1
-XOUT_Q10 q10 q10_load vbench 0 sg13g2_buf_1
-XOUT_Q9 q9 q9_load vbench 0 sg13g2_buf_1
-XOUT_Q8 q8 q8_load vbench 0 sg13g2_buf_1
-XOUT_Q7 q7 q7_load vbench 0 sg13g2_buf_1
-XOUT_Q6 q6 q6_load vbench 0 sg13g2_buf_1
-XOUT_Q5 q5 q5_load vbench 0 sg13g2_buf_1
-XOUT_Q4 q4 q4_load vbench 0 sg13g2_buf_1
-XOUT_Q3 q3 q3_load vbench 0 sg13g2_buf_1
-XOUT_Q2 q2 q2_load vbench 0 sg13g2_buf_1
-XOUT_Q1 q1 q1_load vbench 0 sg13g2_buf_1
-XOUT_Q0 q0 q0_load vbench 0 sg13g2_buf_1
+XOUT_Q15 q15_load q15 vbench 0 sg13g2_buf_1
+XOUT_Q14 q14_load q14 vbench 0 sg13g2_buf_1
+XOUT_Q13 q13_load q13 vbench 0 sg13g2_buf_1
+XOUT_Q12 q12_load q12 vbench 0 sg13g2_buf_1
+XOUT_Q11 q11_load q11 vbench 0 sg13g2_buf_1
+XOUT_Q10 q10_load q10 vbench 0 sg13g2_buf_1
+XOUT_Q9 q9_load q9 vbench 0 sg13g2_buf_1
+XOUT_Q8 q8_load q8 vbench 0 sg13g2_buf_1
+XOUT_Q7 q7_load q7 vbench 0 sg13g2_buf_1
+XOUT_Q6 q6_load q6 vbench 0 sg13g2_buf_1
+XOUT_Q5 q5_load q5 vbench 0 sg13g2_buf_1
+XOUT_Q4 q4_load q4 vbench 0 sg13g2_buf_1
+XOUT_Q3 q3_load q3 vbench 0 sg13g2_buf_1
+XOUT_Q2 q2_load q2 vbench 0 sg13g2_buf_1
+XOUT_Q1 q1_load q1 vbench 0 sg13g2_buf_1
+XOUT_Q0 q0_load q0 vbench 0 sg13g2_buf_1
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran {tr} {36*per} 0 {per/100}
+.tran {tr} {36*per} 0 {per/50}
 
 .control
 set num_threads=1
@@ -67,5 +67,6 @@ set wr_vecnames
 run
 wrdata q.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 rusage all
+quit
 .endc
 .end

@@ -27,14 +27,14 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.68
 * START DELAY
 * Eight long-channel stages give about 1 ns at tt 1.2 V. That covers clock-to-Q of the address,
 * the predecoder and the write driver, with room for clock-tree buffers ahead of the registers.
-XDELAY1 CLK D1 VDD VSS timer_inverter l=0.5u
-XDELAY2 D1 D2 VDD VSS timer_inverter l=0.5u
-XDELAY3 D2 D3 VDD VSS timer_inverter l=0.5u
-XDELAY4 D3 D4 VDD VSS timer_inverter l=0.5u
-XDELAY5 D4 D5 VDD VSS timer_inverter l=0.5u
-XDELAY6 D5 D6 VDD VSS timer_inverter l=0.5u
-XDELAY7 D6 D7 VDD VSS timer_inverter l=0.5u
-XDELAY8 D7 CLK_DELAYED VDD VSS timer_inverter l=0.5u
+XDELAY1 CLK D1 VDD VSS timer_inverter l=0.7u
+XDELAY2 D1 D2 VDD VSS timer_inverter l=0.7u
+XDELAY3 D2 D3 VDD VSS timer_inverter l=0.7u
+XDELAY4 D3 D4 VDD VSS timer_inverter l=0.7u
+XDELAY5 D4 D5 VDD VSS timer_inverter l=0.7u
+XDELAY6 D5 D6 VDD VSS timer_inverter l=0.7u
+XDELAY7 D6 D7 VDD VSS timer_inverter l=0.7u
+XDELAY8 D7 CLK_DELAYED VDD VSS timer_inverter l=0.7u
 
 * PULSE FLIP-FLOP
 * WLEN is a flip-flop clocked by the delayed clock with RD or WR as data, cleared by the replica
@@ -68,7 +68,7 @@ XSLAVE_KEEP_N1 SKN WLEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.029p
 XDUMMY_GATE WLEN VDD DUMMY_EN_B VDD VSS timer_nand2
 XDUMMY_EN DUMMY_EN_B DUMMY_EN VDD VSS timer_inverter wn=1u wp=1.5u
 XDUMMY_DRIVER VDD VDD DUMMY_EN DUMMY_WL VDD VSS wl_driver
-XWIRE_DUMMY_EN DUMMY_EN VSS cparasitic c=12f $ the other 15 wl_driver inputs on WEN_R and its wire
+XWIRE_DUMMY_EN DUMMY_EN VSS cparasitic c=34f $ the other 15 wl_driver inputs on WEN_R (26 fF by charge) and its wire
 XWIRE_DUMMY_WL DUMMY_WL VSS cparasitic c=10.2f $ 16 cells of Metal3 word line
 XDUMMY_GATE1 VSS DUMMY_WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a read-access gate, 12 with the 4 stacks below
 XDUMMY_GATE2 VSS DUMMY_WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
