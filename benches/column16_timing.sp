@@ -56,7 +56,7 @@ XWIRE_WEN_W wen_w 0 cparasitic c=8.2f
 .save v(so) v(sae) v(wwl0) v(wwl1) v(rwl0) v(rwl1) v(wen_w) v(wen_r) v(wbl) v(rbl_rep)
 + v(xtimer.clk_delayed) v(xtimer.access) v(xdecoder.pre_low0) v(xdecoder.pre_low1)
 + v(xcol.xb0.q) v(xcol.xb0.qb) v(xcol.xb1.q) v(xcol.xb1.qb)
-.tran {tr} {6*per} 0 {per/400}
+.tran {tr} {6*per} 0 {per/100}
 
 .control
 set num_threads=1

@@ -124,7 +124,7 @@ RFORCE rbl force {rforce}
 VFORCE force 0 {vdd}
 
 .save v(rbl) v(sae) v(rwl0) v(rwl1) v(xcol.xsense.sense)
-.tran {tr} {4*per} 0 {per/400}
+.tran {tr} {4*per} 0 {per/100}
 
 .control
 set num_threads=1

@@ -21,3 +21,46 @@ sets the latch again after the replica has reset it.
 data and an asynchronous clear from the replica or from reset on both latches. It can't
 fire twice in a cycle, and its timing does not depend on a pulse width. The same run then
 gave a pulse at every corner (1.3 ns at tt 1.2 V, 9.3 ns at ss 0.75 V 0 C).
+
+Write missed behind a clock tree at slow_cold
+---------------------------------------------
+
+*Failed:* column16_timing at ss, 0.75 V, 0 C (schematic, by hand) with the bench's flip-flops
+clocked through two kit buffers and 30 fF, as a routed clock tree would clock the scrambler.
+The first write never happened: RD or WR settled only 0.25 ns before the delayed clock rose,
+inside the pulse flip-flop's setup time.
+
+*Cause:* the start delay was eight inverters at L 0.5 um, about 4 ns at slow_cold, sized for
+clock-to-Q and the decoder with the clock reaching the registers directly. The clock tree
+and clock-to-Q of the kit flip-flop together take about 3.5 ns at that corner.
+
+*Fix:* the eight stages are now L 0.7 um, which doubles the delay (about 2 ns at tt 1.2 V,
+8 ns at slow_cold). The same run gave a start slack of 2.1 ns at slow_cold and 1.5 ns at
+typical, and the row start_timing_slack holds it with 30 mismatch samples. The access time at
+typical grew by about 1 ns and stays inside its budget.
+
+Bench loads wired as drivers
+----------------------------
+
+*Failed:* in the first column16_timing run the sense buffer's output sat at 0.3 V during a
+read of a stored 0, and the same wiring in column64_access gave an access time 12% short.
+
+*Cause:* the kit cells list their output first (sg13g2_xor2_1 X A B, sg13g2_buf_1 X A), and
+the load cells on SO and on Q had been written with the output on the net that they were
+meant to load. The load then fought the sense buffer.
+
+*Fix:* every load cell now has its input on the measured net and its output on a net of its
+own.
+
+Macro run stopped by a time step too small
+------------------------------------------
+
+*Failed:* macro_checkerboard at sf_cold (and at 0.6 V) stopped at 1.7 us with "Timestep too
+small" on the clock input buffer, with reltol loosened to 3e-4 to save run time. An earlier run
+at 0.6 V with reltol 1e-3 stopped the same way.
+
+*Cause:* the looser tolerance lets Newton steps land on points that do not converge at a clock
+edge, and ngspice then cuts the step to nothing. It did not even save time: macro_image at
+typical took 22 minutes at 3e-4 against 21 minutes for the checkerboard at 1e-4.
+
+*Fix:* every deck runs at the project's reltol of 1e-4 with gear integration.
