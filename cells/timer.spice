@@ -25,8 +25,9 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.68
 
 .subckt timer CLK RST_N RD WR RBL_REP WEN_R WEN_W PCH_B SAE VDD VSS
 * START DELAY
-* Eight long-channel stages give about 1 ns at tt 1.2 V. That covers clock-to-Q of the address,
-* the predecoder and the write driver, with room for clock-tree buffers ahead of the registers.
+* Eight long-channel stages give about 2 ns at tt 1.2 V and 6 ns at ss 0.75 V 0 C. That covers
+* clock-to-Q of the address, the predecoder and the write driver, with room for two clock-tree
+* buffers ahead of the registers.
 XDELAY1 CLK D1 VDD VSS timer_inverter l=0.7u
 XDELAY2 D1 D2 VDD VSS timer_inverter l=0.7u
 XDELAY3 D2 D3 VDD VSS timer_inverter l=0.7u

@@ -34,10 +34,11 @@ inside the pulse flip-flop's setup time.
 clock-to-Q and the decoder with the clock reaching the registers directly. The clock tree
 and clock-to-Q of the kit flip-flop together take about 3.5 ns at that corner.
 
-*Fix:* the eight stages are now L 0.7 um, which doubles the delay (about 2 ns at tt 1.2 V,
-8 ns at slow_cold). The same run gave a start slack of 2.1 ns at slow_cold and 1.5 ns at
-typical, and the row start_timing_slack holds it with 30 mismatch samples. The access time at
-typical grew by about 1 ns and stays inside its budget.
+*Fix:* the eight stages are now L 0.7 um, which gives about 2 ns at tt 1.2 V and 6 ns at
+slow_cold. The same run gave a start slack of 2.1 ns at slow_cold and 1.5 ns at
+typical, and the row start_timing_slack holds it with 30 mismatch samples. With the longer
+delay the macro's access time at typical is 3.3 ns (macro_checkerboard, schematic), inside the
+5 ns budget.
 
 Bench loads wired as drivers
 ----------------------------
@@ -59,8 +60,25 @@ Macro run stopped by a time step too small
 small" on the clock input buffer, with reltol loosened to 3e-4 to save run time. An earlier run
 at 0.6 V with reltol 1e-3 stopped the same way.
 
-*Cause:* the looser tolerance lets Newton steps land on points that do not converge at a clock
-edge, and ngspice then cuts the step to nothing. It did not even save time: macro_image at
+*Cause:* taken at first to be the looser tolerance, which also did not save time: macro_image at
 typical took 22 minutes at 3e-4 against 21 minutes for the checkerboard at 1e-4.
 
-*Fix:* every deck runs at the project's reltol of 1e-4 with gear integration.
+*Fix:* every deck went back to the project's reltol of 1e-4 with gear integration. That ran
+typical clean but did not cure 0.75 V (next entry).
+
+Macro runs at 0.75 V stopped by a time step too small
+-----------------------------------------------------
+
+*Failed:* in the whole sign-off run, macro_checkerboard at slow_cold stopped at 1.12 us and
+macro_image at sf_cold at 0.41 us, both with "Timestep too small" and reltol 1e-4. Each stop
+falls 10 to 25 ns after the rising edge of a write, near the end of the write pulse, and
+ngspice names the clock input buffer's inner node. The 16-row column bench, which writes
+through the same write driver and timer, runs clean at both corners.
+
+*Cause:* not found yet. The stop repeats exactly (same time and node) in a run cut to six
+periods, and the same six periods run clean with trapezoidal integration in place of gear,
+so the integration method is implicated rather than the circuit's function.
+
+*Next:* run the macro benches with trapezoidal integration at every corner and compare the
+typical figures with the gear runs. Until then checkerboard_errors and image_errors stay on
+the pending list with the corners that stopped.

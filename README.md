@@ -60,7 +60,43 @@ upper bound on any internal window.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the whole sign-off run (`signoff run signoff/sram16x16.toml`) on
+the schematic, with junction areas and estimated wire loads. No block is drawn yet, so no figure
+is extracted, and the column model is not built yet, so none comes from a model. Where a row
+runs with mismatch, the worst of its samples is given.
+
+| Figure | Condition | Result | Limit | Status |
+|---|---|---|---|---|
+| checkerboard errors (macro_checkerboard) | typical | 0 bits | 0 | met |
+| checkerboard errors | fast_hot, sf_cold, fs_hot | 0 bits | 0 | met |
+| checkerboard errors | slow_cold | no figure, ngspice stops at 1.12 us | 0 | pending |
+| image errors (macro_image) | typical, fast_hot, slow_cold, fs_hot | 0 bits | 0 | met |
+| image errors | sf_cold | no figure, ngspice stops at 0.41 us | 0 | pending |
+| macro clock-to-Q, t_acc (macro_checkerboard) | typical / fast_hot / fs_hot / sf_cold | 3.25 / 2.77 / 9.36 / 10.1 ns | (budget 5 at typical, 40 at 0.75 V) | printed |
+| macro clock-to-Q, t_acc (macro_image) | slow_cold | 14.8 ns | (budget 40) | printed |
+| macro run, ngspice iterations and CPU (macro_checkerboard) | typical / sf_cold, eight runs at once on 8 cores | 58,832 iterations, 2,304 s / 56,049 iterations, 2,738 s | none | printed |
+| standby current (macro_standby) | typical, 0.75 V, 27 C | 17.9 nA | 100 nA | met |
+| 64-row access time (column64_access) | typical, 1.2 V | 1.11 ns | 5 ns | schematic met, extracted pending |
+| 64-row access time | slow_cold / sf_cold / fs_hot / fast_hot | 9.76 / 6.30 / 3.85 / 0.81 ns | 60 ns | schematic met, extracted pending |
+| RBL capacitance, 64 rows | all corners | 50.3 to 58.2 fF | 40 to 60 fF | met |
+| stored-1 margin at SAE falling (column64_margin) | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 442 / 456 mV | at least 100 mV | schematic met, extracted pending |
+| stored-0 margin at SAE falling | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 282 / 264 mV | at least 100 mV | schematic met, extracted pending |
+| stored-1 margin, unscrambled worst case | fast_hot, 0.75 V, 0 C / 85 C | 442 / 454 mV | none | printed |
+| stored-1 margin at a 60 ns window, extrapolated from the droop | fast_hot, 0.75 V, 0 C / 85 C | 440 / 430 mV | none | printed |
+| stored-1 droop in the read window | fast_hot, 0.75 V, 85 C | 4.7 mV in 9.2 ns | none | printed |
+| buffer trip point | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 281 to 314 / 264 to 297 mV | 0.35 to 0.5 of VDD (budget) | printed |
+| read window slack, SAE falling after SO settled (column16_timing) | slow_cold / sf_cold, mean less 3 sigma of 30 samples | 3.15 / 2.30 ns | at least 0 | met |
+| read window, ln(available over needed) | slow_cold / sf_cold, 30 samples | mean 0.71 / 0.73, sigma 0.074 / 0.066 | mean at least 0.54, sigma at most 0.12 | met |
+| write window slack, WWL falling after both nodes crossed | slow_cold / sf_cold, mean less 3 sigma of 30 samples | 7.96 / 5.59 ns | at least 0 | met |
+| write window, ln(available over needed) | slow_cold / sf_cold, 30 samples | mean 2.95 / 2.92, sigma 0.074 / 0.073 | mean at least 0.54, sigma at most 0.12 | met |
+| written cells holding their new value | slow_cold / sf_cold, 30 samples | every sample | every sample | met |
+| start slack, inputs settled before the word line opens | slow_cold / sf_cold, 30 samples, two clock-tree buffers | 1.83 / 1.99 ns | at least 0 | met |
+| replica bitline droop between accesses | every corner | at most 0.17 mV | at most 10 mV | met |
+
+The margins barely move between the scrambled column and the unscrambled worst case, because
+an unaccessed read port storing 0 leaks about 0.4 nA at ff, 0.75 V, 85 C in this kit, which
+droops a 64-row bitline by under 5 mV in the read window. Its effect grows with the column's
+length and the read window. The column model's sweeps over 64 to 256 rows are not built yet.
 
 ## Sign-off and tools
 
