@@ -60,10 +60,13 @@ upper bound on any internal window.
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`signoff run signoff/sram16x16.toml`) on
-the schematic, with junction areas and estimated wire loads. No block is drawn yet, so no figure
-is extracted, and the column model is not built yet, so none comes from a model. Where a row
-runs with mismatch, the worst of its samples is given.
+Every figure below comes from the whole sign-off run (`signoff run signoff/sram16x16.toml`, run
+by .ci/run on a clean clone) on the schematic, with junction areas and estimated wire loads. No
+block is drawn yet, so no figure is extracted, and the column model is not built yet, so none
+comes from a model. The rows that the specification holds on the extracted column are met on the
+schematic and wait for the drawn column. Where a row runs with mismatch, the worst of its samples
+is given. The planted decoder fault (the read word lines' final gates on WEN_W) was caught by
+access_time_typical.
 
 | Figure | Condition | Result | Limit | Status |
 |---|---|---|---|---|
@@ -76,11 +79,12 @@ runs with mismatch, the worst of its samples is given.
 | macro clock-to-Q, t_acc (macro_image) | slow_cold | 14.8 ns | (budget 40) | printed |
 | macro run, ngspice iterations and CPU (macro_checkerboard) | typical / sf_cold, eight runs at once on 8 cores | 58,832 iterations, 2,304 s / 56,049 iterations, 2,738 s | none | printed |
 | standby current (macro_standby) | typical, 0.75 V, 27 C | 17.9 nA | 100 nA | met |
-| 64-row access time (column64_access) | typical, 1.2 V | 1.11 ns | 5 ns | schematic met, extracted pending |
-| 64-row access time | slow_cold / sf_cold / fs_hot / fast_hot | 9.76 / 6.30 / 3.85 / 0.81 ns | 60 ns | schematic met, extracted pending |
+| checkerboard errors, stretch (macro_checkerboard) | typical, 0.6 V | 0 bits | 0 (stretch, gates nothing) | met |
+| 64-row access time (column64_access) | typical, 1.2 V | 1.11 ns | 5 ns | met on the schematic, extracted pending |
+| 64-row access time | slow_cold / sf_cold / fs_hot / fast_hot | 9.76 / 6.30 / 3.85 / 0.81 ns | 60 ns | met on the schematic, extracted pending |
 | RBL capacitance, 64 rows | all corners | 50.3 to 58.2 fF | 40 to 60 fF | met |
-| stored-1 margin at SAE falling (column64_margin) | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 442 / 456 mV | at least 100 mV | schematic met, extracted pending |
-| stored-0 margin at SAE falling | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 282 / 264 mV | at least 100 mV | schematic met, extracted pending |
+| stored-1 margin at SAE falling (column64_margin) | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 442 / 456 mV | at least 100 mV | met on the schematic, extracted pending |
+| stored-0 margin at SAE falling | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 282 / 264 mV | at least 100 mV | met on the schematic, extracted pending |
 | stored-1 margin, unscrambled worst case | fast_hot, 0.75 V, 0 C / 85 C | 442 / 454 mV | none | printed |
 | stored-1 margin at a 60 ns window, extrapolated from the droop | fast_hot, 0.75 V, 0 C / 85 C | 440 / 430 mV | none | printed |
 | stored-1 droop in the read window | fast_hot, 0.75 V, 85 C | 4.7 mV in 9.2 ns | none | printed |
@@ -114,3 +118,5 @@ Two commands do the work:
 - `make check` runs the Python tests and then `signoff run` on each configuration in signoff/.
 
 CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and calls `make check`.
+The whole run took 83 minutes on 8 cores, 78 of them in the benches, because each macro run takes
+30 to 45 minutes of one core.
