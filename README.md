@@ -2,7 +2,7 @@
 
 A 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the registers and scratch memory of a
 low-voltage microcontroller. Its bit cell is an 8T cell, a 6T latch with a separate two-transistor
-read port, drawn for ordinary logic rules, and it reads correctly from 0.75 V to 1.32 V and 0 C to
+read port, sized for ordinary logic rules, and it is designed to read from 0.75 V to 1.32 V and 0 C to
 85 C (sg13_lv MOS only).
 
 In a plain 8T column the unaccessed cells leak onto the read bitline in proportion to the data
