@@ -51,3 +51,12 @@ macro: logic
 # every test, then the whole sign-off on each configuration
 check: logic test
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# LAYOUT
+.PHONY: gds layout-png
+
+gds:
+	$(PYTHON) layout/column.py build/gds/column.gds
+
+layout-png: gds
+	$(PYTHON) scripts/layout_png.py build/gds/column.gds doc/column_layout.png

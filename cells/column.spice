@@ -25,43 +25,4 @@ XB15 WBL WBLB WWL15 RWL15 RBL VDD VSS bitcell
 * PRECHARGE AND SENSE
 XPRECHARGE RBL PCH_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ restores RBL within a few ns at ss 0.75 V
 XSENSE RBL SAE SO VDD VSS sense_buffer
-
-* WIRE LOAD
-* Cells are drawn at 4.0 um across and 3.2 um down, and a minimum-pitch Metal2 or Metal3 line
-* is taken at 0.16 fF/um, so each bitline gets 0.51 fF and each word line 0.64 fF a cell.
-XWIRE_RBL RBL VSS cparasitic c=8.2f
-XWIRE_WBL WBL VSS cparasitic c=8.2f
-XWIRE_WBLB WBLB VSS cparasitic c=8.2f
-XWIRE_WWL0 WWL0 VSS cparasitic c=0.64f
-XWIRE_WWL1 WWL1 VSS cparasitic c=0.64f
-XWIRE_WWL2 WWL2 VSS cparasitic c=0.64f
-XWIRE_WWL3 WWL3 VSS cparasitic c=0.64f
-XWIRE_WWL4 WWL4 VSS cparasitic c=0.64f
-XWIRE_WWL5 WWL5 VSS cparasitic c=0.64f
-XWIRE_WWL6 WWL6 VSS cparasitic c=0.64f
-XWIRE_WWL7 WWL7 VSS cparasitic c=0.64f
-XWIRE_WWL8 WWL8 VSS cparasitic c=0.64f
-XWIRE_WWL9 WWL9 VSS cparasitic c=0.64f
-XWIRE_WWL10 WWL10 VSS cparasitic c=0.64f
-XWIRE_WWL11 WWL11 VSS cparasitic c=0.64f
-XWIRE_WWL12 WWL12 VSS cparasitic c=0.64f
-XWIRE_WWL13 WWL13 VSS cparasitic c=0.64f
-XWIRE_WWL14 WWL14 VSS cparasitic c=0.64f
-XWIRE_WWL15 WWL15 VSS cparasitic c=0.64f
-XWIRE_RWL0 RWL0 VSS cparasitic c=0.64f
-XWIRE_RWL1 RWL1 VSS cparasitic c=0.64f
-XWIRE_RWL2 RWL2 VSS cparasitic c=0.64f
-XWIRE_RWL3 RWL3 VSS cparasitic c=0.64f
-XWIRE_RWL4 RWL4 VSS cparasitic c=0.64f
-XWIRE_RWL5 RWL5 VSS cparasitic c=0.64f
-XWIRE_RWL6 RWL6 VSS cparasitic c=0.64f
-XWIRE_RWL7 RWL7 VSS cparasitic c=0.64f
-XWIRE_RWL8 RWL8 VSS cparasitic c=0.64f
-XWIRE_RWL9 RWL9 VSS cparasitic c=0.64f
-XWIRE_RWL10 RWL10 VSS cparasitic c=0.64f
-XWIRE_RWL11 RWL11 VSS cparasitic c=0.64f
-XWIRE_RWL12 RWL12 VSS cparasitic c=0.64f
-XWIRE_RWL13 RWL13 VSS cparasitic c=0.64f
-XWIRE_RWL14 RWL14 VSS cparasitic c=0.64f
-XWIRE_RWL15 RWL15 VSS cparasitic c=0.64f
 .ends column
