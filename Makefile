@@ -13,7 +13,7 @@ DONT_USE := -dont_use *fill* -dont_use *decap* -dont_use *antenna* -dont_use *si
 # transistors); empty it to map the enables as muxes.
 CLOCKGATE := clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 2
 
-.PHONY: logic check-logic test check macro
+.PHONY: logic check-logic test check macro timing-records
 
 logic: build/scrambler.spice
 
@@ -47,6 +47,26 @@ test:
 # the macro writing and reading a checkerboard at the typical corner
 macro: logic
 	signoff sim signoff/sram16x16.toml macro_checkerboard --corner typical
+
+# column16_timing with mismatch at slow_cold and sf_cold, recorded in build/timing_records.txt
+# signoff sim exits non-zero when a row misses, so its verdict stays in build/timing/CORNER.txt and
+# the records are still written; timing_records.py fails on any missing or unreadable sample.
+TIMING_SAMPLES ?= 300
+TIMING_CORNERS := slow_cold sf_cold
+TIMING_RUNS    := build/signoff/sram16x16.sim.column16_timing/spec/column16_timing
+
+timing-records: logic
+	rm -rf build/timing
+	for corner in $(TIMING_CORNERS); do \
+	  mkdir -p build/timing/$$corner; \
+	  signoff sim signoff/sram16x16.toml column16_timing --corner $$corner --samples $(TIMING_SAMPLES) \
+	    > build/timing/$$corner.txt 2>&1; \
+	  for log in $(TIMING_RUNS)/$${corner}_sample_*/run.log; do \
+	    sample=$${log%/run.log}; cp $$log build/timing/$$corner/$${sample##*/}.log; \
+	  done; \
+	done
+	$(PYTHON) measure/timing_records.py --samples $(TIMING_SAMPLES) $(addprefix build/timing/,$(TIMING_CORNERS)) \
+	  -o build/timing_records.txt
 
 # every test, then the whole sign-off on each configuration
 check: logic test

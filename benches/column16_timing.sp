@@ -4,7 +4,11 @@
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
 .csparam vsupply={vdd}
-.csparam t_idle={1.9*per}
+.csparam t_idle={2*per-per/50}
+.csparam t_after_write0={3*per-per/50}
+.csparam t_after_write1={4*per-per/50}
+.csparam t_after_read0={5*per-per/50}
+.csparam t_after_read1={6*per-per/50}
 .csparam t_end={5.9*per}
 
 * SUPPLIES
@@ -42,7 +46,38 @@ XWRITE wd wbl wblb vdd 0 write_driver
 XCOL wbl wblb wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 pch_b sae rbl so vdd 0 column
 XOUT so_load so 0 vbench 0 sg13g2_xor2_1
-* The other 15 columns' loads and the wires that SAE, PCH_B and WEN cross in the macro
+
+* OTHER 15 COLUMNS
+* Each lumped device stands for one device of every other column, as fingers of the same size.
+.subckt other_columns_row WWL RWL VDD VSS
+* write access devices, one bitline of each pair low
+XACCESS_LOW VSS WWL VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 as=0.855p ad=1.53p ps=10.2u pd=19.2u
+XACCESS_HIGH VDD WWL VDD VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 as=0.855p ad=1.53p ps=10.2u pd=19.2u
+* read ports on precharged bitlines, 8 storing 0 and 7 storing 1
+XREAD_ZERO VDD RWL mid_zero VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.456p ad=0.816p ps=5.44u pd=10.24u
+XPULL_ZERO mid_zero VDD VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.816p ad=0.456p ps=10.24u pd=5.44u
+XREAD_ONE VDD RWL mid_one VSS sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.399p ad=0.714p ps=4.76u pd=8.96u
+XPULL_ONE mid_one VSS VSS VSS sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.714p ad=0.399p ps=8.96u pd=4.76u
+XWIRE_WWL WWL VSS cparasitic c=9.6f
+XWIRE_RWL RWL VSS cparasitic c=9.6f
+.ends other_columns_row
+
+.subckt other_columns_control SAE PCH_B VDD VSS
+* sense buffer enables, latches following a precharged bitline
+XSAEB_P saeb SAE VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+XSAEB_N saeb SAE VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 as=0.765p ad=0.765p ps=14.7u pd=14.7u
+XPASS_N VSS SAE VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+XPASS_P VSS saeb VSS VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+XKEEP_P2 VSS SAE VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=15 as=0.435p ad=0.765p ps=7.95u pd=14.7u
+XKEEP_N2 VSS saeb VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 as=0.435p ad=0.765p ps=7.95u pd=14.7u
+* precharge gates
+XPRECHARGE VDD PCH_B VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+.ends other_columns_control
+
+XOTHER_ROW0 wwl0 rwl0 vdd 0 other_columns_row
+XOTHER_ROW1 wwl1 rwl1 vdd 0 other_columns_row
+XOTHER_CONTROL sae pch_b vdd 0 other_columns_control
+* wires that SAE, PCH_B and WEN cross in the macro
 XWIRE_SAE sae 0 cparasitic c=10.2f
 XWIRE_PCH_B pch_b 0 cparasitic c=10.2f
 XWIRE_WEN_R wen_r 0 cparasitic c=8.2f
@@ -61,8 +96,12 @@ XWIRE_WEN_W wen_w 0 cparasitic c=8.2f
 .control
 set num_threads=1
 run
-* replica bitline just before the first access
+* replica bitline just before each clock edge
 meas tran rep_idle find v(rbl_rep) at=$&t_idle
+meas tran rep_write0 find v(rbl_rep) at=$&t_after_write0
+meas tran rep_write1 find v(rbl_rep) at=$&t_after_write1
+meas tran rep_read0 find v(rbl_rep) at=$&t_after_read0
+meas tran rep_read1 find v(rbl_rep) at=$&t_after_read1
 * write of 0 over 1 in row 0, then 1 over 0 in row 1
 meas tran wwl0_fall when v(wwl0)=$&vhalf fall=1
 meas tran q0_fall when v(xcol.xb0.q)=$&vhalf fall=1
@@ -108,7 +147,8 @@ let start12 = (start1 + start2 - abs(start1 - start2))/2
 let start34 = (start3 + start4 - abs(start3 - start4))/2
 let start1234 = (start12 + start34 - abs(start12 - start34))/2
 let start_slack_ns = 1e9*(start1234 + start5 - abs(start1234 - start5))/2
-let replica_idle_droop_mv = 1000*(vsupply - rep_idle)
+compose replica_levels values $&rep_idle $&rep_write0 $&rep_write1 $&rep_read0 $&rep_read1
+let replica_idle_droop_mv = 1000*(vsupply - vecmin(replica_levels))
 print read_slack_ns read_window_log write_slack_ns write_window_log write_held
 print start_slack_ns replica_idle_droop_mv
 quit

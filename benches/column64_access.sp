@@ -1,118 +1,227 @@
-* 64-row read bitline, access time of a stored 0 under 63 stored 1s
+* 64-row read access from CLK to the read XOR, worst stored pattern for a 0 and for a 1
 .param per={vdd < 1.08 ? 100n : 20n}
 .param tr={per/200}
-.param itest={vdd < 1.08 ? 0.5u : 2u}
+.param other=1
+.param itest={vdd < 1.08 ? 20u : 60u}
+.param test_current=0
+.param test_start={4*per}
+.csparam vhalf={vdd/2}
+.csparam vlow={0.1*vdd}
+.csparam vhigh={0.9*vdd}
+.csparam vtest={0.7*vdd}
+.csparam vsupply={vdd}
+.csparam current={itest}
+.csparam t_timed={3*per}
+.csparam t_settled={3.95*per}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
-* CONTROLS
-* Precharge off and latch open at 1 per, word line from 1.05 per to 1.65 per, latch closed
-* at 1.7 per and precharge back at 1.75 per. RBL is then left floating for the capacitance test.
-VPCH pch_src 0 pwl(0 0 {per} 0 {per+tr} {vdd} {1.75*per} {vdd} {1.75*per+tr} 0 {2.5*per} 0 {2.5*per+tr} {vdd})
-VSAE sae_src 0 pwl(0 0 {per} 0 {per+tr} {vdd} {1.7*per} {vdd} {1.7*per+tr} 0)
-VWEN wen_src 0 pwl(0 0 {1.05*per} 0 {1.05*per+tr} {vdd} {1.65*per} {vdd} {1.65*per+tr} 0)
-XIN_PCH pch_b pch_src vbench 0 sg13g2_buf_1
-XIN_SAE sae sae_src vbench 0 sg13g2_buf_1
-XIN_WEN wen_r wen_src vbench 0 sg13g2_buf_1
-XIN_A a0 0 vbench 0 sg13g2_buf_1
+* CLOCK, RESET AND REGISTERED INPUTS
+* Reads of row 0 at 2 per and of row 1 at 3 and 4 per.
+VCLK clk_src 0 pulse(0 {vdd} {2*per} {tr} {tr} {per/2-tr} {per})
+VRST rst_src 0 pwl(0 0 {per} 0 {per+tr} {vdd})
+XIN_CLK clk clk_src vbench 0 sg13g2_buf_1
+XIN_RST rst_n rst_src vbench 0 sg13g2_buf_1
+VRD rd_src 0 pwl(0 0 {2*per-per/2} 0 {2*per-per/2+tr} {vdd})
+XFF_RD rd clk rd_src rst_n vbench 0 sg13g2_dfrbpq_1
+VA0 a0_src 0 pwl(0 0 {3*per-per/2} 0 {3*per-per/2+tr} {vdd})
+XFF_A0 a0 clk a0_src rst_n vbench 0 sg13g2_dfrbpq_1
+* flip_rd stays 0, as the scrambler registers it for row 1, so Q follows SO.
+XFF_FLIP flip_rd clk 0 rst_n vbench 0 sg13g2_dfrbpq_1
+
 XIN_WD wd 0 vbench 0 sg13g2_buf_1
 
-* DECODER, WRITE DRIVER AND COLUMN
-XDECODER a0 a0 a0 a0 0 wen_r
+* DECODER, TIMER, WRITE DRIVER AND COLUMN
+XDECODER 0 0 0 a0 wen_w wen_r
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vdd 0 row_decoder
+XTIMER clk rst_n rd 0 rbl_rep wen_r wen_w pch_b sae vdd 0 timer
+XREPLICA_LOAD1 rbl_rep 0 replica_load
+XREPLICA_LOAD2 rbl_rep 0 replica_load
+XREPLICA_LOAD3 rbl_rep 0 replica_load
+XREPLICA_LOAD4 rbl_rep 0 replica_load
 XWRITE wd wbl wblb vdd 0 write_driver
 XCOL wbl wblb wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 pch_b sae rbl so vdd 0 column
-XOUT so_load so a0 vbench 0 sg13g2_xor2_1
+
+* READ XOR AND OUTPUT LOAD
+XXOR q so flip_rd vbench 0 sg13g2_xor2_1
+XOUT q_load q vbench 0 sg13g2_buf_1
+
+* OTHER 15 COLUMNS
+* Each lumped device stands for one device of every other column, as fingers of the same size.
+.subckt other_columns_row WWL RWL VDD VSS
+* write access devices, one bitline of each pair low
+XACCESS_LOW VSS WWL VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 as=0.855p ad=1.53p ps=10.2u pd=19.2u
+XACCESS_HIGH VDD WWL VDD VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 as=0.855p ad=1.53p ps=10.2u pd=19.2u
+* read ports on precharged bitlines, 8 storing 0 and 7 storing 1
+XREAD_ZERO VDD RWL mid_zero VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.456p ad=0.816p ps=5.44u pd=10.24u
+XPULL_ZERO mid_zero VDD VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.816p ad=0.456p ps=10.24u pd=5.44u
+XREAD_ONE VDD RWL mid_one VSS sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.399p ad=0.714p ps=4.76u pd=8.96u
+XPULL_ONE mid_one VSS VSS VSS sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.714p ad=0.399p ps=8.96u pd=4.76u
+XWIRE_WWL WWL VSS cparasitic c=9.6f
+XWIRE_RWL RWL VSS cparasitic c=9.6f
+.ends other_columns_row
+
+.subckt other_columns_control SAE PCH_B VDD VSS
+* sense buffer enables, latches following a precharged bitline
+XSAEB_P saeb SAE VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+XSAEB_N saeb SAE VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 as=0.765p ad=0.765p ps=14.7u pd=14.7u
+XPASS_N VSS SAE VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+XPASS_P VSS saeb VSS VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+XKEEP_P2 VSS SAE VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=15 as=0.435p ad=0.765p ps=7.95u pd=14.7u
+XKEEP_N2 VSS saeb VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 as=0.435p ad=0.765p ps=7.95u pd=14.7u
+* precharge gates
+XPRECHARGE VDD PCH_B VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+.ends other_columns_control
+
+XOTHER_ROW0 wwl0 rwl0 vdd 0 other_columns_row
+XOTHER_ROW1 wwl1 rwl1 vdd 0 other_columns_row
+XOTHER_CONTROL sae pch_b vdd 0 other_columns_control
+* wires that SAE, PCH_B and WEN cross in the macro
+XWIRE_SAE sae 0 cparasitic c=10.2f
+XWIRE_PCH_B pch_b 0 cparasitic c=10.2f
+XWIRE_WEN_R wen_r 0 cparasitic c=8.2f
+XWIRE_WEN_W wen_w 0 cparasitic c=8.2f
 
 * ROWS 16 TO 63
-* Read ports of unaccessed cells storing 1 (QB low), on 48 rows of Metal2 at 3.2 um and 0.16 fF/um.
-XROW16 0 rbl 0 0 read_port
-XROW17 0 rbl 0 0 read_port
-XROW18 0 rbl 0 0 read_port
-XROW19 0 rbl 0 0 read_port
-XROW20 0 rbl 0 0 read_port
-XROW21 0 rbl 0 0 read_port
-XROW22 0 rbl 0 0 read_port
-XROW23 0 rbl 0 0 read_port
-XROW24 0 rbl 0 0 read_port
-XROW25 0 rbl 0 0 read_port
-XROW26 0 rbl 0 0 read_port
-XROW27 0 rbl 0 0 read_port
-XROW28 0 rbl 0 0 read_port
-XROW29 0 rbl 0 0 read_port
-XROW30 0 rbl 0 0 read_port
-XROW31 0 rbl 0 0 read_port
-XROW32 0 rbl 0 0 read_port
-XROW33 0 rbl 0 0 read_port
-XROW34 0 rbl 0 0 read_port
-XROW35 0 rbl 0 0 read_port
-XROW36 0 rbl 0 0 read_port
-XROW37 0 rbl 0 0 read_port
-XROW38 0 rbl 0 0 read_port
-XROW39 0 rbl 0 0 read_port
-XROW40 0 rbl 0 0 read_port
-XROW41 0 rbl 0 0 read_port
-XROW42 0 rbl 0 0 read_port
-XROW43 0 rbl 0 0 read_port
-XROW44 0 rbl 0 0 read_port
-XROW45 0 rbl 0 0 read_port
-XROW46 0 rbl 0 0 read_port
-XROW47 0 rbl 0 0 read_port
-XROW48 0 rbl 0 0 read_port
-XROW49 0 rbl 0 0 read_port
-XROW50 0 rbl 0 0 read_port
-XROW51 0 rbl 0 0 read_port
-XROW52 0 rbl 0 0 read_port
-XROW53 0 rbl 0 0 read_port
-XROW54 0 rbl 0 0 read_port
-XROW55 0 rbl 0 0 read_port
-XROW56 0 rbl 0 0 read_port
-XROW57 0 rbl 0 0 read_port
-XROW58 0 rbl 0 0 read_port
-XROW59 0 rbl 0 0 read_port
-XROW60 0 rbl 0 0 read_port
-XROW61 0 rbl 0 0 read_port
-XROW62 0 rbl 0 0 read_port
-XROW63 0 rbl 0 0 read_port
+* Read ports of the unaccessed cells, on 48 rows of Metal2 at 3.2 um and 0.16 fF/um.
+VQB_OTHER qb_other 0 {vdd*(1-other)}
+XROW16 0 rbl qb_other 0 read_port
+XROW17 0 rbl qb_other 0 read_port
+XROW18 0 rbl qb_other 0 read_port
+XROW19 0 rbl qb_other 0 read_port
+XROW20 0 rbl qb_other 0 read_port
+XROW21 0 rbl qb_other 0 read_port
+XROW22 0 rbl qb_other 0 read_port
+XROW23 0 rbl qb_other 0 read_port
+XROW24 0 rbl qb_other 0 read_port
+XROW25 0 rbl qb_other 0 read_port
+XROW26 0 rbl qb_other 0 read_port
+XROW27 0 rbl qb_other 0 read_port
+XROW28 0 rbl qb_other 0 read_port
+XROW29 0 rbl qb_other 0 read_port
+XROW30 0 rbl qb_other 0 read_port
+XROW31 0 rbl qb_other 0 read_port
+XROW32 0 rbl qb_other 0 read_port
+XROW33 0 rbl qb_other 0 read_port
+XROW34 0 rbl qb_other 0 read_port
+XROW35 0 rbl qb_other 0 read_port
+XROW36 0 rbl qb_other 0 read_port
+XROW37 0 rbl qb_other 0 read_port
+XROW38 0 rbl qb_other 0 read_port
+XROW39 0 rbl qb_other 0 read_port
+XROW40 0 rbl qb_other 0 read_port
+XROW41 0 rbl qb_other 0 read_port
+XROW42 0 rbl qb_other 0 read_port
+XROW43 0 rbl qb_other 0 read_port
+XROW44 0 rbl qb_other 0 read_port
+XROW45 0 rbl qb_other 0 read_port
+XROW46 0 rbl qb_other 0 read_port
+XROW47 0 rbl qb_other 0 read_port
+XROW48 0 rbl qb_other 0 read_port
+XROW49 0 rbl qb_other 0 read_port
+XROW50 0 rbl qb_other 0 read_port
+XROW51 0 rbl qb_other 0 read_port
+XROW52 0 rbl qb_other 0 read_port
+XROW53 0 rbl qb_other 0 read_port
+XROW54 0 rbl qb_other 0 read_port
+XROW55 0 rbl qb_other 0 read_port
+XROW56 0 rbl qb_other 0 read_port
+XROW57 0 rbl qb_other 0 read_port
+XROW58 0 rbl qb_other 0 read_port
+XROW59 0 rbl qb_other 0 read_port
+XROW60 0 rbl qb_other 0 read_port
+XROW61 0 rbl qb_other 0 read_port
+XROW62 0 rbl qb_other 0 read_port
+XROW63 0 rbl qb_other 0 read_port
 XWIRE_ROWS rbl 0 cparasitic c=24.6f
 
 * STORED PATTERN
-.ic v(xcol.xb0.q)=0 v(xcol.xb0.qb)={vdd}
-.ic v(xcol.xb1.q)={vdd} v(xcol.xb1.qb)=0
-.ic v(xcol.xb2.q)={vdd} v(xcol.xb2.qb)=0
-.ic v(xcol.xb3.q)={vdd} v(xcol.xb3.qb)=0
-.ic v(xcol.xb4.q)={vdd} v(xcol.xb4.qb)=0
-.ic v(xcol.xb5.q)={vdd} v(xcol.xb5.qb)=0
-.ic v(xcol.xb6.q)={vdd} v(xcol.xb6.qb)=0
-.ic v(xcol.xb7.q)={vdd} v(xcol.xb7.qb)=0
-.ic v(xcol.xb8.q)={vdd} v(xcol.xb8.qb)=0
-.ic v(xcol.xb9.q)={vdd} v(xcol.xb9.qb)=0
-.ic v(xcol.xb10.q)={vdd} v(xcol.xb10.qb)=0
-.ic v(xcol.xb11.q)={vdd} v(xcol.xb11.qb)=0
-.ic v(xcol.xb12.q)={vdd} v(xcol.xb12.qb)=0
-.ic v(xcol.xb13.q)={vdd} v(xcol.xb13.qb)=0
-.ic v(xcol.xb14.q)={vdd} v(xcol.xb14.qb)=0
-.ic v(xcol.xb15.q)={vdd} v(xcol.xb15.qb)=0
+* Row 1 is timed and holds the complement of every other cell: 0 under 63 ones, then 1 under 63 zeros.
+.ic v(xcol.xb0.q)={vdd*other} v(xcol.xb0.qb)={vdd*(1-other)}
+.ic v(xcol.xb1.q)={vdd*(1-other)} v(xcol.xb1.qb)={vdd*other}
+.ic v(xcol.xb2.q)={vdd*other} v(xcol.xb2.qb)={vdd*(1-other)}
+.ic v(xcol.xb3.q)={vdd*other} v(xcol.xb3.qb)={vdd*(1-other)}
+.ic v(xcol.xb4.q)={vdd*other} v(xcol.xb4.qb)={vdd*(1-other)}
+.ic v(xcol.xb5.q)={vdd*other} v(xcol.xb5.qb)={vdd*(1-other)}
+.ic v(xcol.xb6.q)={vdd*other} v(xcol.xb6.qb)={vdd*(1-other)}
+.ic v(xcol.xb7.q)={vdd*other} v(xcol.xb7.qb)={vdd*(1-other)}
+.ic v(xcol.xb8.q)={vdd*other} v(xcol.xb8.qb)={vdd*(1-other)}
+.ic v(xcol.xb9.q)={vdd*other} v(xcol.xb9.qb)={vdd*(1-other)}
+.ic v(xcol.xb10.q)={vdd*other} v(xcol.xb10.qb)={vdd*(1-other)}
+.ic v(xcol.xb11.q)={vdd*other} v(xcol.xb11.qb)={vdd*(1-other)}
+.ic v(xcol.xb12.q)={vdd*other} v(xcol.xb12.qb)={vdd*(1-other)}
+.ic v(xcol.xb13.q)={vdd*other} v(xcol.xb13.qb)={vdd*(1-other)}
+.ic v(xcol.xb14.q)={vdd*other} v(xcol.xb14.qb)={vdd*(1-other)}
+.ic v(xcol.xb15.q)={vdd*other} v(xcol.xb15.qb)={vdd*(1-other)}
 
 * CAPACITANCE TEST
-* A known current drawn from the floating RBL once the read is over gives its capacitance.
-ITEST rbl 0 pwl(0 0 {2.6*per} 0 {2.6*per+tr} {itest})
+* A known current drawn from RBL while the third read of the stored 1 leaves it floating gives its capacitance.
+ITEST rbl 0 pwl(0 0 {test_start} 0 {test_start+20p} {test_current} {test_start+per/20} {test_current} {test_start+per/20+20p} 0)
 
-.save v(rwl0) v(so) v(rbl)
-.tran {tr} {3.5*per} 0 {per/200}
-.meas tran t_access trig v(rwl0) val={vdd/2} rise=1 targ v(so) val={vdd/2} fall=1
-.meas tran t_access_ns param='t_access*1e9'
-.meas tran t_high when v(rbl)={0.9*vdd} fall=1 td={2.6*per}
-.meas tran t_low when v(rbl)={0.7*vdd} fall=1 td={2.6*per}
-.meas tran rbl_cap_ff param='itest*(t_low-t_high)/(0.2*vdd)*1e15'
+.save v(clk) v(q) v(so) v(rwl1) v(pch_b) v(rbl)
+.tran {tr} {4.4*per} 0 {per/200}
 
 .control
 set num_threads=1
 run
+* Timed edge: Q of the read at 3 per, falling for the stored 0 and rising for the stored 1.
+* STORED 0 UNDER 63 ONES
+* An edge that never comes leaves its time at 0, which the check at the end counts.
+let rwl_zero = 0
+let so_zero = 0
+let q_zero = 0
+meas tran clock_zero when v(clk)=$&vhalf rise=2
+meas tran rwl_zero when v(rwl1)=$&vhalf rise=1
+meas tran so_zero when v(so)=$&vhalf fall=1 td=$&t_timed
+meas tran q_zero when v(q)=$&vhalf fall=1 td=$&t_timed
+meas tran q_zero_end find v(q) at=$&t_settled
+meas tran float_start when v(pch_b)=$&vhigh rise=3
+set clock_zero = $&clock_zero
+set rwl_zero = $&rwl_zero
+set so_zero = $&so_zero
+set q_zero = $&q_zero
+set q_zero_end = $&q_zero_end
+set float_start = $&float_start
+
+* STORED 1 UNDER 63 ZEROS
+alterparam other=0
+alterparam test_current=$&current
+alterparam test_start=$float_start
+reset
+run
+let rwl_one = 0
+let so_one = 0
+let q_one = 0
+meas tran clock_one when v(clk)=$&vhalf rise=2
+meas tran rwl_one when v(rwl1)=$&vhalf rise=1
+meas tran so_one when v(so)=$&vhalf rise=1 td=$&t_timed
+meas tran q_one when v(q)=$&vhalf rise=1 td=$&t_timed
+meas tran q_one_end find v(q) at=$&t_settled
+meas tran float_end when v(pch_b)=$&vhalf fall=3
+meas tran t_high when v(rbl)=$&vhigh fall=1 td=$float_start
+meas tran t_low when v(rbl)=$&vtest fall=1 td=$float_start to=$&float_end
+
+* RESULTS
+let read_errors = ($rwl_zero lt t_timed) + ($so_zero lt t_timed) + ($q_zero lt t_timed) + ($q_zero_end gt vlow)
+let read_errors = read_errors + (rwl_one lt t_timed) + (so_one lt t_timed) + (q_one lt t_timed) + (q_one_end lt vhigh)
+let t_access_zero_ns = 1e9*($q_zero - $clock_zero)
+let t_access_one_ns = 1e9*(q_one - clock_one)
+let t_rwl_so_zero_ns = 1e9*($so_zero - $rwl_zero)
+let t_rwl_so_one_ns = 1e9*(so_one - rwl_one)
+let t_access_ns = (t_access_zero_ns + t_access_one_ns + abs(t_access_zero_ns - t_access_one_ns))/2
+let t_rwl_so_ns = (t_rwl_so_zero_ns + t_rwl_so_one_ns + abs(t_rwl_so_zero_ns - t_rwl_so_one_ns))/2
+let rbl_cap_ff = 1e15*current*(t_low - t_high)/(0.2*vsupply)
+print rbl_cap_ff
+* A missing edge or a wrong value after a timed read leaves the access figures unprinted.
+if read_errors = 0
+  print t_access_ns t_access_zero_ns t_access_one_ns t_rwl_so_ns t_rwl_so_zero_ns t_rwl_so_one_ns
+else
+  echo "no access time: a timed read of row 1 did not take Q to the stored value"
+end
 quit
 .endc
 .end

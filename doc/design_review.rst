@@ -33,7 +33,7 @@ First round
      - four replica stacks on a proportional load (replica_load, one unit per 16 rows), started
        by a dummy word line that copies the WEN gate and the final decoder gate
      - rows read_timing_slack and write_timing_slack, 30 samples at slow_cold and sf_cold;
-       the 300-sample make target is not built yet (pending)
+       the 300-sample run of make timing-records is not done yet (pending)
    * - R3
      - RBL not a port of the drawn column, so the 64-row bench could measure a 16-row bitline
      - serious

@@ -117,6 +117,11 @@ Two commands do the work:
   checkerboard at the typical corner.
 - `make check` runs the Python tests and then `signoff run` on each configuration in signoff/.
 
+`make timing-records` runs column16_timing with 300 mismatch samples at slow_cold and at sf_cold
+and writes build/timing_records.txt: the mean and sigma of both window logarithms, the worst sample
+of each slack and the number of samples that held the write. A sample takes about 35 s of one core
+at slow_cold, so the target takes about six core-hours and neither CI nor `make check` runs it.
+
 CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and calls `make check`.
 The whole run took 83 minutes on 8 cores, 78 of them in the benches, because each macro run takes
 30 to 45 minutes of one core.
