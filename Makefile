@@ -69,7 +69,7 @@ timing-records: logic
 	  -o build/timing_records.txt
 
 # every test, then the whole sign-off on each configuration
-check: logic test
+check: logic gds test
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # LAYOUT

@@ -36,14 +36,21 @@ XWRITE wd wbl wblb vdd 0 write_driver
 XCOL wbl wblb wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 pch_b sae rbl so vdd 0 column
 XOUT so_load so 0 vbench 0 sg13g2_xor2_1
-* The other 15 columns' sense buffers and the wires that SAE, PCH_B and WEN_R cross in the macro
-XWIRE_SAE sae 0 cparasitic c=10.2f
-XWIRE_PCH_B pch_b 0 cparasitic c=10.2f
-XWIRE_WEN_R wen_r 0 cparasitic c=8.2f
-XWIRE_WEN_W wen_w 0 cparasitic c=8.2f
+
+* OTHER 15 COLUMNS
+.include benches/other_columns.spice
+XOTHER_ROW0 wwl0 rwl0 vdd 0 other_columns_row
+XOTHER_ROW1 wwl1 rwl1 vdd 0 other_columns_row
+XOTHER_CONTROL sae pch_b vdd 0 other_columns_control
+* wires that SAE, PCH_B and WEN cross in the macro
+XWIRE_SAE sae 0 cparasitic c=11.6f
+XWIRE_PCH_B pch_b 0 cparasitic c=11.6f
+XWIRE_WEN_R wen_r 0 cparasitic c=7.2f
+XWIRE_WEN_W wen_w 0 cparasitic c=7.2f
 
 * ROWS 16 TO 63
-* Read ports of the unaccessed cells, on 48 rows of Metal2 at 3.2 um and 0.16 fF/um. A row whose
+* Read ports of the unaccessed cells on 48 rows of RBL wire. The wire is taken from the drawn column,
+* whose extracted RBL wire is 8.02 fF over 16 rows, so 0.50 fF a row and 24.1 fF for 48. A row whose
 * address has an even number of ones stores stored_even, any other stored_odd. Scrambled, a
 * constant 0 column stores the row's flip bit, the XNOR of the six row bits.
 VQB_EVEN qb_even 0 {vdd*(1-stored_even)}
@@ -96,7 +103,7 @@ XROW60 0 rbl qb_even 0 read_port
 XROW61 0 rbl qb_odd 0 read_port
 XROW62 0 rbl qb_odd 0 read_port
 XROW63 0 rbl qb_even 0 read_port
-XWIRE_ROWS rbl 0 cparasitic c=24.6f
+XWIRE_ROWS rbl 0 cparasitic c=24.1f
 
 * STORED PATTERN
 * Row 0 stores 1 and row 1 stores 0, as the scrambled constant 0 column has them.

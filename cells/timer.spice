@@ -70,7 +70,7 @@ XDUMMY_GATE WLEN VDD DUMMY_EN_B VDD VSS timer_nand2
 XDUMMY_EN DUMMY_EN_B DUMMY_EN VDD VSS timer_inverter wn=1u wp=1.5u
 XDUMMY_DRIVER VDD VDD DUMMY_EN DUMMY_WL VDD VSS wl_driver
 XWIRE_DUMMY_EN DUMMY_EN VSS cparasitic c=34f $ the other 15 wl_driver inputs on WEN_R (26 fF by charge) and its wire
-XWIRE_DUMMY_WL DUMMY_WL VSS cparasitic c=10.2f $ 16 cells of Metal3 word line
+XWIRE_DUMMY_WL DUMMY_WL VSS cparasitic c=16.5f $ a drawn read word line, 1.03 fF a cell extracted
 XDUMMY_GATE1 VSS DUMMY_WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a read-access gate, 12 with the 4 stacks below
 XDUMMY_GATE2 VSS DUMMY_WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDUMMY_GATE3 VSS DUMMY_WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -83,9 +83,9 @@ def test_clock_edges():
 def test_initial_condition_of_known_cells():
     text = stimulus.spice_text("checkerboard")
     # Row 0 has flip 1 and holds AAAA, so bit 1 is stored as 0 and its cell starts at 1.
-    assert ".ic v(xdut.xcol1.xb0.q)={vdd} v(xdut.xcol1.xb0.qb)=0\n" in text
+    assert ".ic v(xdut.xcol1.xb0_q)={vdd} v(xdut.xcol1.xb0_qb)=0\n" in text
     # Row 1 has flip 0 and holds 5555, so bit 0 is stored as 1 and its cell starts at 0.
-    assert ".ic v(xdut.xcol0.xb1.q)=0 v(xdut.xcol0.xb1.qb)={vdd}\n" in text
+    assert ".ic v(xdut.xcol0.xb1_q)=0 v(xdut.xcol0.xb1_qb)={vdd}\n" in text
     assert text.count(".ic ") == 256
     assert ".ic" not in stimulus.spice_text("image")
 

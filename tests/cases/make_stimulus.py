@@ -118,13 +118,15 @@ def stored_bit(words, address, bit):
     return (words[address] >> bit & 1) ^ flip(address)
 
 
+# The column is simulated from its extracted layout, a flat netlist whose inner nets join the
+# schematic's instance path with underscores (xb3.q becomes xb3_q).
 def initial_condition(words, address, bit):
     cell = f"xdut.xcol{bit}.xb{address}"
     if stored_bit(words, address, bit):
         q, qb = "0", "{vdd}"
     else:
         q, qb = "{vdd}", "0"
-    return f".ic v({cell}.q)={q} v({cell}.qb)={qb}\n"
+    return f".ic v({cell}_q)={q} v({cell}_qb)={qb}\n"
 
 
 # FILES
