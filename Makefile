@@ -13,7 +13,7 @@ DONT_USE := -dont_use *fill* -dont_use *decap* -dont_use *antenna* -dont_use *si
 # transistors); empty it to map the enables as muxes.
 CLOCKGATE := clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 2
 
-.PHONY: logic check-logic test check macro timing-records
+.PHONY: logic check-logic test check macro timing-records crossings
 
 logic: build/scrambler.spice
 
@@ -80,3 +80,45 @@ gds:
 
 layout-png: gds
 	$(PYTHON) scripts/layout_png.py build/gds/column.gds doc/column_layout.png
+
+# CROSSINGS
+# Each block's shortest bench at the supply and temperature crossings that the sign-off corners
+# leave out, and column16_timing with the replica's gate capacitors swapped for one MIM capacitor.
+# A run that misses a row still leaves its figures, so signoff's exit status is dropped and
+# crossings/table.py fails instead on any figure that a run did not print. Two at a time:
+# make -j2 crossings.
+CROSSING_BENCHES := column_read column16_timing column64_access column64_margin
+CROSSING_POINTS  := slow_cold slow_cold_1v32 fast_hot_0v75
+REPLICA_POINTS   := $(CROSSING_POINTS) sf_cold
+
+config_column_read         := signoff/column.toml
+config_column16_timing     := signoff/sram16x16.toml
+config_column64_access     := signoff/sram16x16.toml
+config_column64_margin     := signoff/sram16x16.toml
+config_column16_timing_mim := crossings/replica_mim.toml
+config_replica_capacitance := crossings/replica_mim.toml
+
+point_slow_cold      := --corner slow_cold
+point_slow_cold_1v32 := --corner slow_cold --at vdd=1.32
+point_fast_hot_0v75  := --corner fast_hot --at vdd=0.75
+point_sf_cold        := --corner sf_cold
+point_typical        := --corner typical --at vdd=0.75,1.2
+
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach point,$(CROSSING_POINTS),$(bench).$(point))) \
+  column16_timing.sf_cold $(foreach point,$(REPLICA_POINTS),column16_timing_mim.$(point)) \
+  $(foreach point,typical $(REPLICA_POINTS),replica_capacitance.$(point) replica_capacitance_mos.$(point))
+
+crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_RUNS)))
+	$(PYTHON) crossings/table.py build/crossings $(CROSSING_RUNS) -o build/crossings/table.txt
+
+# The product's own replica load goes through the same capacitance bench by its schematic.
+build/crossings/replica_capacitance_mos.%.txt: CROSSING_DEFINE := -D load=cells/replica_load.spice
+
+CROSSING_INPUTS := $(wildcard cells/*.spice benches/*.sp signoff/*.toml crossings/*.spice crossings/*.sp crossings/*.toml) \
+  layout/column.py
+
+build/crossings/%.txt: $(CROSSING_INPUTS) | logic gds
+	@mkdir -p build/crossings
+	signoff sim $(config_$(patsubst %_mos,%,$(word 1,$(subst ., ,$*)))) $(CROSSING_DEFINE) \
+	  $(patsubst %_mim,%,$(patsubst %_mos,%,$(word 1,$(subst ., ,$*)))) \
+	  $(point_$(word 2,$(subst ., ,$*))) --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true

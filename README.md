@@ -122,6 +122,12 @@ and writes build/timing_records.txt: the mean and sigma of both window logarithm
 of each slack and the number of samples that held the write. A sample takes about 35 s of one core
 at slow_cold, so the target takes about six core-hours and neither CI nor `make check` runs it.
 
+`make -j2 crossings` runs the shortest bench of each block at the supply and temperature crossings
+that the corners leave out (ss at 1.32 V, ff at 0.75 V), and column16_timing with the replica's
+gate capacitors replaced by one MIM capacitor (crossings/replica_mim.toml, a variant outside the
+macro). It writes build/crossings/table.txt, and doc/crossings.rst records the figures. CI does not
+run it.
+
 CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and calls `make check`.
 The whole run took 83 minutes on 8 cores, 78 of them in the benches, because each macro run takes
 30 to 45 minutes of one core.
