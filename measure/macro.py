@@ -18,6 +18,7 @@ OPERATIONS = ("idle", "write", "read")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\d+)\s*$")
 CPU_SECONDS = re.compile(rf"(?m)^\s*Total analysis time \(seconds\)\s*=\s*({NUMBER})\s*$")
+IGNORED_IC = re.compile(r"(?m)^Warning : IC on non-existent node - (\S+), ignored")
 
 
 class MeasureError(Exception):
@@ -192,6 +193,11 @@ def solver_figures(path):
             text = stream.read()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
+    # ngspice only warns when an .ic names a node that the netlist lacks, and the cell then starts
+    # wherever the operating point leaves it, so the bench would no longer write over the opposite value.
+    ignored = IGNORED_IC.findall(text)
+    if ignored:
+        raise MeasureError(f"{path}: {len(ignored)} initial conditions on missing nodes, the first {ignored[0]}")
     iterations, seconds = ITERATIONS.findall(text), CPU_SECONDS.findall(text)
     if not iterations:
         raise MeasureError(f"{path}: no 'Transient iterations' line; the deck needs rusage all")

@@ -269,6 +269,13 @@ def test_log_without_rusage(tmp_path):
     assert_fails(run_script(case, q_file, log), "Total analysis time")
 
 
+def test_initial_condition_on_missing_node(tmp_path):
+    cycles = make_cycles()
+    warning = "Warning : IC on non-existent node - xdut.xcol3.xb7.q, ignored\n"
+    case, q_file, log = write_run(tmp_path, *waveforms(cycles), cycles, log=warning + LOG)
+    assert_fails(run_script(case, q_file, log), "1 initial conditions on missing nodes, the first xdut.xcol3.xb7.q")
+
+
 def test_wrong_supply(tmp_path):
     cycles = make_cycles()
     assert_fails(run_script(*write_run(tmp_path, *waveforms(cycles), cycles), vdd=0.75), "clock reaches 1.200 V")
