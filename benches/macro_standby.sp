@@ -67,9 +67,9 @@ XOUT_Q1 q1_load q1 vbench 0 sg13g2_buf_1
 XOUT_Q0 q0_load q0 vbench 0 sg13g2_buf_1
 
 .save i(vdd)
-* Steps are capped at a hundredth of the period. On the whole macro at 0.75 V, steps of 2 ns and
-* more across the replica's trip left Newton unable to converge.
-.tran {tr} {10*per} 0 {per/100}
+* Steps are capped at 1 ns, or a 25th of the period where that is shorter. On the whole macro at
+* 0.75 V, steps of 2 ns and more across the replica's trip left Newton unable to converge.
+.tran {tr} {10*per} 0 {min(per/25, 1n)}
 .meas tran idd avg i(vdd) from={8*per} to={10*per}
 .meas tran idd_na param='-idd*1e9'
 

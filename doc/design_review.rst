@@ -99,8 +99,10 @@ Second round
      - a 3 sigma timing row passes a design in which up to 29% of macros hold a failing cell,
        and read delay near threshold is skewed towards slow
      - serious
-     - see the rows below
-     - see the rows below
+     - the windows are also held as ln(available over needed time), sigma at most 0.12 and mean at
+       least 0.54, which together ask mean less 4.5 sigma at least 0
+     - rows read_window_sigma, read_window_mean, write_window_sigma and write_window_mean, 30
+       samples at slow_cold and sf_cold; the 3 sigma rows stay
    * - 2
      - the start delay is checked against logic with no clock tree and no mismatch
      - serious
@@ -120,3 +122,116 @@ Second round
      - the write slack is taken to the later of both storage nodes crossing VDD/2, and a sample
        whose cells do not hold the new value after the pulse fails
      - rows write_timing_slack and write_held
+
+First cut
+---------
+
+The first whole macro was reviewed as at a design review, with the macro deck rerun at typical
+and slow_cold. A later round read the plan for the corners, the drawn column, the model and the
+logic against the budgets (V1 to V5), with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - macro_checkerboard at slow_cold and macro_image at sf_cold stop with "Timestep too
+       small", at another node and time for every solver setting
+     - serious
+     - the cause is nodes between two off devices, which the kit's compiled PSP model leaves
+       without gmin, together with steps of several ns at 0.75 V (doc/failures.rst); every
+       configuration runs with rshunt=1e13 and KLU, and the macro decks cap the step at a
+       hundredth of the period; no circuit changed
+     - rows checkerboard_errors and image_errors at every corner, and read_0v6
+   * - T2
+     - CI took 83 min on 8 cores, with 30 to 45 min of one core for each macro run
+     - serious
+     - KLU and the cure of T1 halve the iterations; trapezoidal integration at the same reltol of
+       1e-4 takes a quarter fewer; looser tolerances moved t_acc and were not taken
+     - macro_checkerboard prints iterations and cpu_s; the README gives CI's wall and summed
+       simulation time
+   * - T3
+     - column64_access drives PCH_B, SAE and WEN_R from ideal sources and times RWL to SO, so the
+       access rows leave out the start delay, the timer and the read XOR
+     - serious
+     - the bench runs from CLK through kit flip-flops, the timer with its 64-row replica load and
+       the read XOR as a kit cell; t_access_ns is the later of a stored 0 and a stored 1, each
+       under the other 63 cells holding the opposite value, and t_rwl_so_ns is printed
+     - rows access_time and access_time_typical; the decoder fault still fails
+       access_time_typical
+   * - T4
+     - replica_idle_droop is read before the first clock edge, so a replica left conducting after
+       a pulse passes
+     - serious
+     - the replica bitline is read just before every clock edge that follows a read or a write,
+       and the worst is the figure; it is also held at 1.08 V with a 20 ns period
+     - rows replica_idle_droop and replica_idle_droop_short_period
+   * - T5
+     - column16_timing loads its word lines, SAE and PCH_B with wire only
+     - minor
+     - benches/other_columns.spice puts what the other 15 columns hang on WWL, RWL, SAE and PCH_B
+       on them, in the array's own devices with the extracted wire; column64_access and
+       column64_margin take it too
+     - the read and write window rows, start_timing_slack, the margin rows
+   * - T6
+     - a reader feared that ``reset`` in column64_margin redraws the mismatch
+     - checked
+     - none needed, signoff keeps a run's mismatch across alterparam and reset
+     - none
+   * - T7
+     - the macro's logic is the unrouted Yosys netlist with no clock tree, converted by a
+       hand-written parser
+     - minor
+     - open until the scrambler goes through the stock flow; column16_timing clocks its
+       flip-flops through two tree buffers meanwhile
+     - pending item flow
+   * - T8
+     - the second-round table referred its case 1 to rows that were not there
+     - minor
+     - case 1 now names read_window_sigma, read_window_mean, write_window_sigma and
+       write_window_mean
+     - reading
+   * - T9
+     - at 64 rows, ff, 0.75 V and 85 C the scrambled and unscrambled margins differ by under
+       15 mV, so the technique's gain does not show
+     - finding
+     - open until the column model gives margin against rows and window, scrambled against
+       unscrambled
+     - pending item column_model
+   * - V1
+     - the fastest measured setting still gives about 14.5 min a macro run, and 11 of them fill
+       the CI budget
+     - serious
+     - as T2
+     - as T2
+   * - V2
+     - a drawn RBL a few percent heavier than estimated fails rbl_capacitance_max or the read
+       window
+     - serious
+     - the column was extracted before the key was set: RBL wire 0.50 fF a row against 0.51
+       estimated, word lines 1.40 fF (write) and 1.03 fF (read) a cell against 0.64; the dummy
+       word line, the replica load's wire, the other columns' word lines and the 48 schematic
+       rows took the extracted figures, and every bench now runs the extracted column
+     - rows rbl_capacitance_min and rbl_capacitance_max, the window rows, and
+       rbl_capacitance_16 in signoff/column.toml
+   * - V3
+     - a model fault planted in cells/column.spice no longer changes what is simulated
+     - serious
+     - the fault goes into cells/timer.spice with the model
+     - pending item fault_model_iread
+   * - V4
+     - the model copies most of the access path, so a wrong I_read passes model_agreement
+     - serious
+     - a project row on the model's RWL-to-SO part comes with the model; column64_access already
+       prints t_rwl_so_ns
+     - pending item column_model
+   * - V5
+     - the unscrambled margin may not fail anywhere within 64 to 1024 rows at 0.75 V
+     - serious
+     - Vmin against rows from the model, scrambled against unscrambled, as found
+     - pending item column_model

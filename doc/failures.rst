@@ -75,10 +75,47 @@ falls 10 to 25 ns after the rising edge of a write, near the end of the write pu
 ngspice names the clock input buffer's inner node. The 16-row column bench, which writes
 through the same write driver and timer, runs clean at both corners.
 
-*Cause:* not found yet. The stop repeats exactly (same time and node) in a run cut to six
-periods, and the same six periods run clean with trapezoidal integration in place of gear,
-so the integration method is implicated rather than the circuit's function.
+*Cause:* found in the next entry. The trapezoidal runs that seemed to cure it stopped as well,
+at other times and nodes.
 
-*Next:* run the macro benches with trapezoidal integration at every corner and compare the
-typical figures with the gear runs. Until then checkerboard_errors and image_errors stay on
-the pending list with the corners that stopped.
+Macro Newton iteration lost on nodes without conductance
+--------------------------------------------------------
+
+*Failed:* every setting tried on macro_checkerboard at slow_cold stopped somewhere, and each
+stop named a different node (the clock or reset input buffer, a read XOR of the scrambler). The
+deck was cut to its first 3 to 13 periods and run by hand with the schematic column:
+
+- gear, reltol 1e-4, the default solver: stopped at 1.123 us after 31,776 iterations, 1,313
+  of them at the last time point. KLU alone ran the same 13 periods clean in 16,631
+  iterations, with the same time points.
+- gear, reltol 1e-3, KLU: stopped at 0.257 us, at an idle falling clock edge, after 16.5
+  Newton iterations a time point. With every node saved up to the stop, each block was
+  working and nothing fought, but two stack nodes of the kit's flip-flop and clock gate had
+  been pushed to 0.95 V and -0.14 V by charge injection and held there.
+- The same run without the 16 columns, without the scrambler, or with 12 of the 16 columns ran
+  clean at 4 to 5 iterations a time point. No block carries the fault on its own, so the
+  smallest deck that stops is the whole macro.
+- The same run with a shunt of 1 or 0.1 pS from every node to ground (ngspice's rshunt of
+  1e12 or 1e13) ran clean at 4.0 iterations a time point. With 0.01 pS it stopped later.
+- With the 0.1 pS shunt the whole 36 periods still stopped at 0.617 us with gear and at 0.519 us
+  with trapezoidal integration. The last accepted steps were 1 to 2.3 ns long and crossed the
+  replica's trip (RBL_REP from 0.48 V to 0.23 V in one step). Capped at 1 ns (a hundredth of the
+  period) the same run went through all 36 periods in 33,590 iterations. Without the shunt the
+  1 ns cap alone stopped at 1.56 us.
+
+*Cause:* two things meet in the whole macro. The kit's PSP model, a compiled Verilog-A device,
+carries no gmin across its junctions as SPICE's own MOS models do, so a node between two off
+devices (stack nodes in the kit's flip-flops and clock gate, the decoder's NAND3 stacks, the
+middle node of every unaccessed read port) is held only by leakage well under 0.1 pS at ss and
+0 C. The operating point already reports such nodes as singular and needs gmin stepping. Then,
+at 0.75 V, the slow edges let the step grow to 1 to 4 ns across switching events (the timer's
+delay chain after a clock edge, the replica's trip). There Newton needs 16 to 19 iterations a
+step (the 19 seen with trapezoidal integration in the first cut), and at some point none of the
+step cuts converges. We did not trace the mechanism inside ngspice further. Neither a block nor a device is at fault, which is
+why the stop moved with every setting, and why it needs the whole macro.
+
+*Fix:* every configuration now runs with rshunt=1e13 (0.1 pS to ground at every node, a tenth of
+the gmin that SPICE puts across each junction of its own models, and by our estimate about 0.5 nA
+of extra supply current at 0.75 V) and KLU, and the macro decks cap the step at a hundredth of the
+period. No circuit changed. With the tolerance kept at reltol 1e-4, the whole checkerboard deck
+at slow_cold ran clean in 58,936 iterations. The next entry covers its cost.
