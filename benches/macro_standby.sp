@@ -2,6 +2,7 @@
 .param per={vdd < 1.08 ? 100n : 20n}
 .param tr={per/200}
 .include cells/sram16x16.spice
+.include tests/cases/power_up.spice
 
 * SUPPLIES
 * The bench's own buffers and loads run from their own source, so VDD carries the macro alone.

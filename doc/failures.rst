@@ -104,8 +104,8 @@ deck was cut to its first 3 to 13 periods and run by hand with the schematic col
   1 ns cap alone stopped at 1.56 us.
 
 *Cause:* two things meet in the whole macro. The kit's PSP model, a compiled Verilog-A device,
-carries no gmin across its junctions as SPICE's own MOS models do, so a node between two off
-devices (stack nodes in the kit's flip-flops and clock gate, the decoder's NAND3 stacks, the
+carries a fixed 1 fS from drain to source and nothing across its junctions, where SPICE's own
+MOS models put gmin, so a node between two off devices (stack nodes in the kit's flip-flops and clock gate, the decoder's NAND3 stacks, the
 middle node of every unaccessed read port) is held only by leakage well under 0.1 pS at ss and
 0 C. The operating point already reports such nodes as singular and needs gmin stepping. Then,
 at 0.75 V, the slow edges let the step grow to 1 to 4 ns across switching events (the timer's
@@ -119,3 +119,52 @@ the gmin that SPICE puts across each junction of its own models, and by our esti
 of extra supply current at 0.75 V) and KLU, and the macro decks cap the step at a hundredth of the
 period. No circuit changed. With the tolerance kept at reltol 1e-4, the whole checkerboard deck
 at slow_cold ran clean in 58,936 iterations. The next entry covers its cost.
+
+Image bench cells started at their metastable point
+----------------------------------------------------
+
+*Failed:* with the cure of the entry above, macro_image at sf_cold still stopped, at 1.62 us with
+trapezoidal integration and at 36 ns, inside the reset, with gear. Nothing is switching at 36 ns.
+
+*Cause:* only the checkerboard deck set the cells' initial state. In the image deck the
+operating point (reached by gmin stepping) left all 256 cells at their metastable point, both
+storage nodes at 0.41 V at sf_cold, so 512 nodes resolved at once from numerical noise. The
+standby deck had the same start for the 14 words that it does not write.
+
+*Fix:* tests/cases/make_stimulus.py now gives the image cells the complement of their first
+written value, as the checkerboard has, and writes tests/cases/power_up.spice, which the standby
+deck includes. measure/macro.py fails a run whose log shows an initial condition on a node that
+the netlist lacks.
+
+Macro run over its CPU budget
+-----------------------------
+
+*Failed:* a macro run must take at most 10 minutes of one core at slow_cold, so that the whole
+sign-off stays within 200 core-minutes. The first cut took 30 to 45 minutes.
+
+*Cause:* the macro deck has 4,123 PSP devices and 14,228 equations, and 93% of the time goes to
+evaluating the devices, about 18 to 25 ms a Newton iteration here. A run needs 300 to 360 time
+points a period at reltol 1e-4, because each access chains some 30 switching events (clock
+buffer, 24 flip-flops, eight delay stages, pulse flip-flop, decoder, word line, cells, replica,
+sense latch, XOR, output). That sets a floor of about 45,000 iterations for 36 periods.
+
+*Attempts,* each on the whole checkerboard deck at slow_cold unless named, with the whole 36
+periods, run by hand beside other jobs (CPU seconds as ngspice counts them):
+
+1. KLU in place of the default solver, with the cure of the entry above (gear, reltol 1e-4):
+   58,936 iterations, 1,518 s, t_acc 14.927 ns, no error. The default solver needed twice the
+   iterations for the same time points.
+2. Looser tolerances, gear with KLU: reltol 3e-4 took 40,423 iterations and reltol 1e-3 took
+   33,590 (885 s), but t_acc moved by +0.25 ns and +0.53 ns (1.7% and 3.5%), so neither was
+   taken. trtol raised to 50 with trapezoidal integration stopped at 0.618 us, at the replica's
+   trip.
+3. Trapezoidal integration at reltol 1e-4 with KLU: 44,531 iterations, 1,078 s, t_acc 14.955 ns,
+   no error. At typical on the extracted column it took 48,065 iterations and 1,247 s against
+   58,515 iterations and 2,053 s for the first cut's settings, with t_acc 3.3047 ns against
+   3.3100 ns and no error in either. column64_access at typical moved from 3.8612 ns to
+   3.8653 ns and its RBL from 52.27 fF to 52.28 fF. Every configuration now runs this way.
+
+*Result:* a macro run still takes about 18 to 21 minutes of one core (at 24 ms an iteration, as
+measured beside other jobs), about twice the budget. The item stays on signoff/pending as
+macro_cpu, with this figure, until a cheaper netlist (the routed scrambler) or a cheaper way to
+run it is found.

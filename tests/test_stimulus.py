@@ -9,7 +9,7 @@ import pytest
 
 CASES = Path(__file__).resolve().parent / "cases"
 GENERATOR = CASES / "make_stimulus.py"
-OUTPUTS = ["checkerboard.spice", "checkerboard.json", "image.spice", "image.json"]
+OUTPUTS = ["checkerboard.spice", "checkerboard.json", "image.spice", "image.json", "power_up.spice"]
 
 spec = importlib.util.spec_from_file_location("make_stimulus", GENERATOR)
 stimulus = importlib.util.module_from_spec(spec)
@@ -87,7 +87,22 @@ def test_initial_condition_of_known_cells():
     # Row 1 has flip 0 and holds 5555, so bit 0 is stored as 1 and its cell starts at 0.
     assert ".ic v(xdut.xcol0.xb1_q)=0 v(xdut.xcol0.xb1_qb)={vdd}\n" in text
     assert text.count(".ic ") == 256
-    assert ".ic" not in stimulus.spice_text("image")
+
+
+def test_image_cells_start_at_the_complement():
+    text = stimulus.spice_text("image")
+    # Row 0 has flip 1 and holds 48A8, so bit 3 is stored as 0 and its cell starts at 1.
+    assert ".ic v(xdut.xcol3.xb0_q)={vdd} v(xdut.xcol3.xb0_qb)=0\n" in text
+    # Row 1 has flip 0 and holds 49A9, so bit 0 is stored as 1 and its cell starts at 0.
+    assert ".ic v(xdut.xcol0.xb1_q)=0 v(xdut.xcol0.xb1_qb)={vdd}\n" in text
+    assert text.count(".ic ") == 256
+
+
+def test_power_up_state_sets_every_cell():
+    text = stimulus.power_up_text()
+    assert text.count(".ic ") == 256
+    assert "v_clk" not in text
+    assert ".ic v(xdut.xcol1.xb0_q)={vdd} v(xdut.xcol1.xb0_qb)=0\n" in text
 
 
 # FILES
@@ -100,7 +115,7 @@ def test_generated_notes():
 
 
 def test_case_files_parse():
-    for name, conditions in [("checkerboard", True), ("image", False)]:
+    for name, conditions in [("checkerboard", True), ("image", True)]:
         case = json.loads((CASES / f"{name}.json").read_text())
         assert case["pattern"] == name
         assert case["initial_conditions"] is conditions

@@ -40,7 +40,7 @@ def image_words():
 
 
 PATTERNS = {"checkerboard": checkerboard_words, "image": image_words}
-INITIAL_CONDITIONS = {"checkerboard": True, "image": False}
+INITIAL_CONDITIONS = {"checkerboard": True, "image": True}
 
 
 # CYCLES
@@ -131,12 +131,22 @@ def initial_condition(words, address, bit):
 
 # FILES
 
+def initial_conditions(words):
+    return "".join(initial_condition(words, i, j) for i in range(WORDS) for j in range(BITS))
+
+
 def spice_text(name):
     words = PATTERNS[name]()
     text = SPICE_NOTE + sources(cycles(words))
     if INITIAL_CONDITIONS[name]:
-        text += "".join(initial_condition(words, i, j) for i in range(WORDS) for j in range(BITS))
+        text += initial_conditions(words)
     return text
+
+
+# Cells left to the operating point sit at their metastable point, both nodes near mid-rail, and
+# resolve only by numerical noise. The standby bench starts them as the checkerboard bench does.
+def power_up_text():
+    return SPICE_NOTE + initial_conditions(checkerboard_words())
 
 
 def case_text(name):
@@ -155,6 +165,7 @@ def write(folder):
     for name in PATTERNS:
         (folder / f"{name}.spice").write_text(spice_text(name))
         (folder / f"{name}.json").write_text(case_text(name))
+    (folder / "power_up.spice").write_text(power_up_text())
 
 
 def main():
