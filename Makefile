@@ -55,7 +55,7 @@ TIMING_SAMPLES ?= 300
 TIMING_CORNERS := slow_cold sf_cold
 TIMING_RUNS    := build/signoff/sram16x16.sim.column16_timing/spec/column16_timing
 
-timing-records: logic
+timing-records: logic gds
 	rm -rf build/timing
 	for corner in $(TIMING_CORNERS); do \
 	  mkdir -p build/timing/$$corner; \
