@@ -52,6 +52,7 @@ macro: logic
 # signoff sim exits non-zero when a row misses, so its verdict stays in build/timing/CORNER.txt and
 # the records are still written; timing_records.py fails on any missing or unreadable sample.
 TIMING_SAMPLES ?= 300
+TIMING_JOBS    ?= 8
 TIMING_CORNERS := slow_cold sf_cold
 TIMING_RUNS    := build/signoff/sram16x16.sim.column16_timing/spec/column16_timing
 
@@ -59,7 +60,7 @@ timing-records: logic gds
 	rm -rf build/timing
 	for corner in $(TIMING_CORNERS); do \
 	  mkdir -p build/timing/$$corner; \
-	  signoff sim signoff/sram16x16.toml column16_timing --corner $$corner --samples $(TIMING_SAMPLES) \
+	  signoff sim signoff/sram16x16.toml column16_timing --corner $$corner --samples $(TIMING_SAMPLES) -j $(TIMING_JOBS) \
 	    > build/timing/$$corner.txt 2>&1; \
 	  for log in $(TIMING_RUNS)/$${corner}_sample_*/run.log; do \
 	    sample=$${log%/run.log}; cp $$log build/timing/$$corner/$${sample##*/}.log; \

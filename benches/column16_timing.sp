@@ -61,13 +61,32 @@ XWIRE_WEN_W wen_w 0 cparasitic c=7.2f
 
 * STORED PATTERN
 * Each write overturns the opposite value: row 0 starts at 1 and gets 0, row 1 starts at 0 and gets 1.
+* Rows 2 to 15 hold 1, so no read port of theirs helps the stored 0 pull RBL down. A cell left
+* without a starting value sits at its metastable point after the operating point.
 .ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0
 .ic v(xcol.xb1.q)=0 v(xcol.xb1.qb)={vdd}
+.ic v(xcol.xb2.q)={vdd} v(xcol.xb2.qb)=0
+.ic v(xcol.xb3.q)={vdd} v(xcol.xb3.qb)=0
+.ic v(xcol.xb4.q)={vdd} v(xcol.xb4.qb)=0
+.ic v(xcol.xb5.q)={vdd} v(xcol.xb5.qb)=0
+.ic v(xcol.xb6.q)={vdd} v(xcol.xb6.qb)=0
+.ic v(xcol.xb7.q)={vdd} v(xcol.xb7.qb)=0
+.ic v(xcol.xb8.q)={vdd} v(xcol.xb8.qb)=0
+.ic v(xcol.xb9.q)={vdd} v(xcol.xb9.qb)=0
+.ic v(xcol.xb10.q)={vdd} v(xcol.xb10.qb)=0
+.ic v(xcol.xb11.q)={vdd} v(xcol.xb11.qb)=0
+.ic v(xcol.xb12.q)={vdd} v(xcol.xb12.qb)=0
+.ic v(xcol.xb13.q)={vdd} v(xcol.xb13.qb)=0
+.ic v(xcol.xb14.q)={vdd} v(xcol.xb14.qb)=0
+.ic v(xcol.xb15.q)={vdd} v(xcol.xb15.qb)=0
 
 .save v(so) v(sae) v(wwl0) v(wwl1) v(rwl0) v(rwl1) v(wen_w) v(wen_r) v(wbl) v(rbl_rep)
 + v(xtimer.clk_delayed) v(xtimer.access) v(xdecoder.pre_low0) v(xdecoder.pre_low1)
 + v(xcol.xb0.q) v(xcol.xb0.qb) v(xcol.xb1.q) v(xcol.xb1.qb)
-.tran {tr} {6*per} 0 {per/100}
+* Steps are capped at 0.5 ns, or a 100th of the period where that is shorter. With mismatch, steps
+* of 1 ns across the replica's trip at 0.75 V left Newton unable to converge in one sample in a
+* few hundred.
+.tran {tr} {6*per} 0 {min(per/100, 0.5n)}
 
 .control
 set num_threads=1

@@ -21,7 +21,9 @@ Commands
 Each figure was made by ``signoff sim CONFIG BENCH POINT --samples 0``, with CONFIG
 signoff/column.toml for column_read and signoff/sram16x16.toml for the other benches.
 ``make -j2 crossings`` runs every one of them, two at a time, and writes the figures to
-build/crossings/table.txt. The whole target takes about 10 minutes on two cores.
+build/crossings/table.txt. The whole target took 410 s on two cores. The figures below are from
+that run, with the configurations' solver settings (trapezoidal integration, reltol 1e-3, chgtol
+1e-16, KLU, rshunt 1e13) and column16_timing's 0.5 ns step cap.
 
 .. list-table::
    :header-rows: 1
@@ -68,51 +70,51 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - holds
    * - column_read
      - rbl_cap_ff
-     - 15.26 fF
+     - 15.27 fF
      - 15.22 fF
      - 15.24 fF
      - rbl_capacitance_16 (project), at most 16 fF
      - holds
    * - column_read
      - t_read0_ns
-     - 4.27 ns
-     - 0.558 ns
+     - 4.23 ns
+     - 0.556 ns
      - 1.46 ns
      - none
      - printed
    * - column_read
      - rbl_one_v
      - 0.773 V
-     - 1.352 V
-     - 0.740 V
+     - 1.353 V
+     - 0.742 V
      - none
      - printed
    * - column16_timing
      - read_slack_ns
-     - 4.18 ns
-     - 0.606 ns
-     - 1.48 ns
+     - 4.15 ns
+     - 0.601 ns
+     - 1.47 ns
      - read_timing_slack (project), at least 0 ns (mean less 3 sigma)
      - would hold
    * - column16_timing
      - read_window_log
+     - 0.625
+     - 0.655
      - 0.626
-     - 0.659
-     - 0.630
      - read_window_mean (project), at least 0.54
      - would hold
    * - column16_timing
      - write_slack_ns
-     - 8.80 ns
+     - 8.75 ns
      - 1.23 ns
-     - 3.14 ns
+     - 3.18 ns
      - write_timing_slack (project), at least 0 ns (mean less 3 sigma)
      - would hold
    * - column16_timing
      - write_window_log
-     - 2.351
-     - 2.409
-     - 2.494
+     - 2.342
+     - 2.432
+     - 2.505
      - write_window_mean (project), at least 0.54
      - would hold
    * - column16_timing
@@ -124,9 +126,9 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - would hold
    * - column16_timing
      - start_slack_ns
-     - 2.06 ns
-     - 1.27 ns
-     - 2.70 ns
+     - 2.09 ns
+     - 1.26 ns
+     - 2.69 ns
      - start_timing_slack (project), at least 0 ns
      - would hold
    * - column16_timing
@@ -138,21 +140,21 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - holds
    * - column64_access
      - t_access_ns
-     - 20.9 ns
+     - 20.8 ns
      - 3.63 ns
-     - 8.52 ns
+     - 8.50 ns
      - access_time (locked), at most 60 ns
      - holds
    * - column64_access
      - t_rwl_so_ns
-     - 10.3 ns
+     - 10.4 ns
      - 1.18 ns
-     - 2.99 ns
+     - 3.06 ns
      - none
      - printed
    * - column64_access
      - rbl_cap_ff
-     - 56.2 fF
+     - 56.3 fF
      - 54.7 fF
      - 50.6 fF
      - rbl_capacitance_min and _max (project), 40 to 60 fF
@@ -161,7 +163,7 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - margin_one_mv
      - 430 mV
      - 780 mV
-     - 467 mV
+     - 465 mV
      - margin_one (locked), at least 100 mV (ff, 0.75 V, 0 C and 85 C, every sample)
      - would hold
    * - column64_margin
@@ -180,16 +182,16 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - inside the budget
    * - column64_margin
      - droop_mv, window_ns
-     - -0.5 mV in 24.5 ns
-     - 0.6 mV in 3.19 ns
-     - 3.6 mV in 8.57 ns
+     - -0.4 mV in 24.8 ns
+     - 0.7 mV in 3.19 ns
+     - 5.4 mV in 8.56 ns
      - none
      - printed
    * - column64_margin
      - margin_one_plain_mv, margin_zero_plain_mv
      - 430, 327 mV
      - 780, 550 mV
-     - 466, 285 mV
+     - 464, 281 mV
      - none
      - printed
 
@@ -199,11 +201,11 @@ of the bench at the named corner, so it prints the locked row access_time_typica
 as missed at 0.75 V. That row binds at typical and 1.2 V only, and the 3.63 ns at ss 0 C 1.32 V
 would hold it.
 
-The shortest read slack in nanoseconds is at ss 0 C 1.32 V (0.61 ns), because every delay shrinks
-with the supply, while its window logarithm (0.659) is the largest of the three points. RBL of the
+The shortest read slack in nanoseconds is at ss 0 C 1.32 V (0.60 ns), because every delay shrinks
+with the supply, while its window logarithm (0.655) is the largest of the three points. RBL of the
 stored 1 in column_read ends above VDD at ss 0 C, so that read loses nothing to leakage there, and
-at ff 85 C 0.75 V it droops by 10 mV. The 64-row access time at ss 0 C 0.75 V (20.9 ns, of which
-10.3 ns from RWL to SO) is the largest of every run and a third of its limit.
+at ff 85 C 0.75 V it droops by 8 mV. The 64-row access time at ss 0 C 0.75 V (20.8 ns, of which
+10.4 ns from RWL to SO) is the largest of every run and a third of its limit.
 
 Replica load, MIM against MOS
 -----------------------------
@@ -231,29 +233,29 @@ for tt.
      - MOS, small signal at VDD/2 and VDD
      - MIM, VDD to VDD/2
    * - tt 27 C 0.75 V
-     - 193.3 fF
+     - 193.4 fF
      - 173.0, 204.9 fF
-     - 193.2 fF
+     - 193.4 fF
    * - tt 27 C 1.2 V
-     - 207.6 fF
+     - 207.9 fF
      - 198.1, 214.0 fF
-     - 193.2 fF
+     - 193.3 fF
    * - ss 0 C 0.75 V
-     - 185.5 fF
+     - 185.4 fF
      - 156.7, 199.2 fF
-     - 212.3 fF
+     - 212.4 fF
    * - ss 0 C 1.32 V
-     - 204.0 fF
+     - 204.3 fF
      - 195.3, 209.8 fF
-     - 212.2 fF
+     - 212.4 fF
    * - ff 85 C 0.75 V
-     - 199.7 fF
+     - 199.9 fF
      - 184.9, 209.9 fF
-     - 174.1 fF
+     - 174.3 fF
    * - sf 0 C 0.75 V
      - 189.5 fF
      - 164.5, 202.2 fF
-     - 193.2 fF
+     - 193.4 fF
 
 The MIM unit moves only with the kit's capacitor corner, which the sign-off corners set to wcs
 (+10%) at slow_cold and bcs (-10%) at fast_hot and leave typical at sf_cold. The MOS unit is
@@ -273,32 +275,32 @@ CONFIG signoff/sram16x16.toml for MOS and crossings/replica_mim.toml for MIM:
      - write_slack_ns, MOS / MIM
      - write_window_log, MOS / MIM
    * - ss 0 C 0.75 V
-     - 4.18 / 6.11
-     - 0.626 / 0.820
-     - 8.80 / 10.59
-     - 2.351 / 2.522
+     - 4.15 / 6.22
+     - 0.625 / 0.835
+     - 8.75 / 10.75
+     - 2.342 / 2.532
    * - ss 0 C 1.32 V
-     - 0.606 / 0.648
-     - 0.659 / 0.693
-     - 1.23 / 1.27
-     - 2.409 / 2.440
+     - 0.601 / 0.648
+     - 0.655 / 0.691
+     - 1.23 / 1.28
+     - 2.432 / 2.462
    * - ff 85 C 0.75 V
-     - 1.48 / 1.33
-     - 0.630 / 0.582
-     - 3.14 / 2.98
-     - 2.494 / 2.448
+     - 1.47 / 1.32
+     - 0.626 / 0.579
+     - 3.18 / 3.03
+     - 2.505 / 2.458
    * - sf 0 C 0.75 V
-     - 2.97 / 3.44
-     - 0.653 / 0.724
-     - 6.21 / 6.55
-     - 2.460 / 2.511
+     - 2.94 / 3.46
+     - 0.648 / 0.729
+     - 6.22 / 6.72
+     - 2.463 / 2.534
 
-With the MOS load the read window's logarithm stays between 0.626 and 0.659 at all four points,
-and with the MIM load it spreads from 0.582 at ff 85 C 0.75 V to 0.820 at ss 0 C 0.75 V, so the
+With the MOS load the read window's logarithm stays between 0.625 and 0.655 at all four points,
+and with the MIM load it spreads from 0.579 at ff 85 C 0.75 V to 0.835 at ss 0 C 0.75 V, so the
 gate capacitors do make the window track process and temperature. At sf 0 C, where the MIM
-corner is typical, the MOS load's own change alone is worth 0.07 in the logarithm. At slow_cold
+corner is typical, the MOS load's own change alone is worth 0.08 in the logarithm. At slow_cold
 and fast_hot the MIM corner's 10% can add up to about 0.1 more (ln 1.1) in the wrong direction.
-The MIM load would lengthen the read pulse at ss 0 C 0.75 V by 1.9 ns for nothing and leave
+The MIM load would lengthen the read pulse at ss 0 C 0.75 V by 2.1 ns for nothing and leave
 ff 85 C 0.75 V with the narrowest read window of every run, near the 0.54 that the mean row asks
-at the cold corners. The write window moves by at most 0.17 in its logarithm and stays above 2.3
+at the cold corners. The write window moves by at most 0.19 in its logarithm and stays above 2.3
 with either load. Every figure of both loads would hold its row. The macro keeps the MOS load.

@@ -144,17 +144,20 @@ logic against the budgets (V1 to V5), with nothing simulated.
        small", at another node and time for every solver setting
      - serious
      - the cause is nodes between two off devices, which the kit's compiled PSP model leaves
-       without gmin, together with steps of several ns at 0.75 V (doc/failures.rst); every
-       configuration runs with rshunt=1e13 and KLU, and the macro decks cap the step at a
-       hundredth of the period; no circuit changed
+       without gmin, together with steps of several ns at 0.75 V, and charges far below the
+       default chgtol (failure notes, "Macro Newton iteration lost on nodes without
+       conductance"); every configuration runs with rshunt=1e13, chgtol=1e-16 and KLU, the
+       macro decks cap the step at 1 ns and column16_timing at 0.5 ns; no circuit changed
      - rows checkerboard_errors and image_errors at every corner, and read_0v6
    * - T2
      - CI took 83 min on 8 cores, with 30 to 45 min of one core for each macro run
      - serious
-     - KLU and the cure of T1 halve the iterations; trapezoidal integration at the same reltol of
-       1e-4 takes a quarter fewer; looser tolerances moved t_acc and were not taken
-     - macro_checkerboard prints iterations and cpu_s; the README gives CI's wall and summed
-       simulation time
+     - KLU and the cure of T1 halve the iterations of the first cut; trapezoidal integration at
+       reltol 1e-3 with chgtol 1e-16 moved no figure at typical by more than one time step;
+       looser settings stopped or moved t_acc by 1% and were not taken. A macro run still takes
+       21 to 26 min of one core and the whole sign-off 364 core-minutes, so the budget is not met
+     - macro_checkerboard prints iterations and cpu_s; the README gives the sign-off's wall and
+       summed simulation time; pending items macro_cpu and ci_time
    * - T3
      - column64_access drives PCH_B, SAE and WEN_R from ideal sources and times RWL to SO, so the
        access rows leave out the start delay, the timer and the read XOR
@@ -189,7 +192,7 @@ logic against the budgets (V1 to V5), with nothing simulated.
      - minor
      - open until the scrambler goes through the stock flow; column16_timing clocks its
        flip-flops through two tree buffers meanwhile
-     - pending item flow
+     - pending items flow and routed_logic
    * - T8
      - the second-round table referred its case 1 to rows that were not there
      - minor
@@ -223,7 +226,7 @@ logic against the budgets (V1 to V5), with nothing simulated.
      - a model fault planted in cells/column.spice no longer changes what is simulated
      - serious
      - the fault goes into cells/timer.spice with the model
-     - pending item fault_model_iread
+     - pending item fault_model
    * - V4
      - the model copies most of the access path, so a wrong I_read passes model_agreement
      - serious

@@ -116,9 +116,29 @@ why the stop moved with every setting, and why it needs the whole macro.
 
 *Fix:* every configuration now runs with rshunt=1e13 (0.1 pS to ground at every node, a tenth of
 the gmin that SPICE puts across each junction of its own models, and by our estimate about 0.5 nA
-of extra supply current at 0.75 V) and KLU, and the macro decks cap the step at a hundredth of the
-period. No circuit changed. With the tolerance kept at reltol 1e-4, the whole checkerboard deck
-at slow_cold ran clean in 58,936 iterations. The next entry covers its cost.
+of extra supply current at 0.75 V) and KLU, and the macro decks cap the step at 1 ns (a
+hundredth of the period). No circuit changed. With the tolerance kept at reltol 1e-4, the whole
+checkerboard deck at slow_cold ran clean in 58,936 iterations.
+
+That was not yet enough everywhere. In the first whole sign-off run with these settings
+(trapezoidal, reltol 1e-4), sample 10 of column64_margin and the checkerboard at sf_cold still
+stopped with "Timestep too small". Most nodes of the macro hold well under 1 fC, while ngspice's
+default chgtol of 10 fC is the floor of the charge tolerance that its truncation-error step
+control uses, so these charges were judged against a tolerance ten or more times their size and
+the step grew until Newton lost them. With chgtol set to
+1e-15 or 1e-16 both cases ran clean, with trapezoidal integration and with gear. Every
+configuration now runs with method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13; the entry
+"Macro run over its CPU budget" gives what this costs and that the figures do not move.
+
+The 300-sample timing records then found one more stop, column16_timing at slow_cold, sample 203,
+17 ns into the last read. The steps had grown to the deck's cap of 1 ns while the replica
+bitline fell slowly, and then RBL_REP fell from 0.47 V to 0.09 V within three steps, after which no
+step converged. We read this as the replica load's MOS gate capacitance falling steeply as RBL_REP
+passes the devices' threshold, and did not check it further. The same sample
+ran through with gear integration, with a shunt of 1 pS, and with the cap at 0.5 ns. The deck now
+caps its step at 0.5 ns, which took 8% more iterations on sample 1 and moved its read slack from
+4.168 to 4.184 ns. The macro decks keep their 1 ns cap, since they run without mismatch and went
+through at every corner.
 
 Image bench cells started at their metastable point
 ----------------------------------------------------
@@ -135,6 +155,12 @@ standby deck had the same start for the 14 words that it does not write.
 written value, as the checkerboard has, and writes tests/cases/power_up.spice, which the standby
 deck includes. measure/macro.py fails a run whose log shows an initial condition on a node that
 the netlist lacks.
+
+The next whole sign-off run found the same start in column16_timing, which set only the two
+rows that it writes. Its sample 28 at sf_cold stopped at 38 ns, inside the reset, with
+"Timestep too small" on rst_n, and the operating point had left rows 2 to 15 at 0.39 to 0.42 V.
+The deck now starts those rows at 1, and the same sample, run by hand, went through with a read
+slack of 2.92 ns.
 
 Macro run over its CPU budget
 -----------------------------
@@ -162,9 +188,27 @@ periods, run by hand beside other jobs (CPU seconds as ngspice counts them):
    no error. At typical on the extracted column it took 48,065 iterations and 1,247 s against
    58,515 iterations and 2,053 s for the first cut's settings, with t_acc 3.3047 ns against
    3.3100 ns and no error in either. column64_access at typical moved from 3.8612 ns to
-   3.8653 ns and its RBL from 52.27 fF to 52.28 fF. Every configuration now runs this way.
+   3.8653 ns and its RBL from 52.27 fF to 52.28 fF. The whole sign-off run with it still
+   stopped twice (entry "Macro Newton iteration lost on nodes without conductance").
+4. With chgtol 1e-16, which that entry needs, the checkerboard at sf_cold took 82,877
+   iterations at trapezoidal reltol 1e-4 (chgtol 1e-15), 84,522 with gear at reltol 1e-3, and
+   56,770 with trapezoidal at reltol 1e-3, with t_acc 10.277, 10.306 and 10.302 ns and no error.
+   The last is what every configuration now runs. At slow_cold a looser chgtol of 1e-15 stopped
+   at 1.82 us, and with trapezoidal damping (xmu=0.45) it ran in 36,091 iterations but moved t_acc
+   from 15.069 to 15.223 ns (1%). Damping alone at chgtol 1e-16 saved 2%. Neither was taken.
 
-*Result:* a macro run still takes about 18 to 21 minutes of one core (at 24 ms an iteration, as
-measured beside other jobs), about twice the budget. The item stays on signoff/pending as
-macro_cpu, with this figure, until a cheaper netlist (the routed scrambler) or a cheaper way to
-run it is found.
+*Result:* in the whole sign-off run on the extracted column (trapezoidal, reltol 1e-3, chgtol
+1e-16, KLU, rshunt 1e13), the eleven full macro runs took 48,744 to 60,059 iterations and 1,278
+to 1,588 s of one core each, eight of them at once on 8 cores, about 26 ms an iteration. That is
+21 to 26 minutes of one core, over twice the budget, and the row stays on signoff/pending as
+macro_cpu with this figure. At typical these settings gave t_acc 3.3028 ns and column64_access
+3.8594 ns and 52.25 fF against 3.3100 ns, 3.8612 ns and 52.27 fF with the first cut's settings
+(gear, reltol 1e-4, the default solver). The macro's Q crossings there fall between time points
+24 ps apart (median), so both moves are within one step.
+
+At slow_cold the run took 15,499 time points, 3,960 of them rejected, at 5.1 iterations each.
+Of the accepted points 52% fall in the 25 ns after a rising clock edge and 25% in the 10 ns after a
+falling one, where the inputs change, and 21% are idle steps at the 1 ns cap, so neither the cap
+nor the idle stretch is the lever. The whole sign-off of sram16x16 in that run took 58:45 on 8
+cores and 21,834 s of CPU (364 core-minutes), against 45 minutes and 200 core-minutes, and is on
+signoff/pending as ci_time.

@@ -14,10 +14,15 @@ FIGURES = SPREAD + WORST + (HELD,)
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SAMPLE_NAME = re.compile(r"_sample_(\d+)$")
+STOP_LINE = re.compile(r"^doAnalyses: (.*)$")
 
 
 class RecordError(Exception):
     pass
+
+
+class SampleStopped(Exception):
+    """ngspice gave up on the sample, so it printed no figures."""
 
 
 # SAMPLE LOGS
@@ -45,6 +50,9 @@ def read_sample(path):
         figures[name] = value
     missing = [name for name in FIGURES if name not in figures]
     if missing:
+        stops = [match.group(1).strip() for match in map(STOP_LINE.match, text.splitlines()) if match]
+        if stops and not figures:
+            raise SampleStopped(stops[0])
         raise RecordError(f"{path}: no {', '.join(missing)}")
     if figures[HELD] not in (0.0, 1.0):
         raise RecordError(f"{path}: {HELD} = {figures[HELD]} is neither 0 nor 1")
@@ -59,7 +67,7 @@ def sample_number(path):
 
 
 def read_corner(folder, samples):
-    """Sample numbers and an array of each figure, in sample order."""
+    """Sample numbers and an array of each figure, in sample order, and the samples that stopped."""
     folder = Path(folder)
     if not folder.is_dir():
         raise RecordError(f"{folder}: no such folder")
@@ -69,8 +77,14 @@ def read_corner(folder, samples):
     numbers = [sample_number(log) for log in logs]
     if len(set(numbers)) != len(numbers):
         raise RecordError(f"{folder}: a sample number repeats")
-    rows = [read_sample(log) for log in logs]
-    return numbers, {name: np.array([row[name] for row in rows]) for name in FIGURES}
+    ran, rows, stopped = [], [], []
+    for number, log in zip(numbers, logs):
+        try:
+            rows.append(read_sample(log))
+            ran.append(number)
+        except SampleStopped as stop:
+            stopped.append((number, str(stop)))
+    return ran, {name: np.array([row[name] for row in rows]) for name in FIGURES}, stopped
 
 
 # STATISTICS
@@ -90,7 +104,7 @@ def summarise(numbers, values):
 
 # REPORT
 
-def format_corner(corner, count, summary):
+def format_corner(corner, count, summary, stopped=()):
     lines = [f"{corner}, {count} samples"]
     for name in SPREAD:
         mean, sigma = summary[name]
@@ -99,6 +113,9 @@ def format_corner(corner, count, summary):
         value, number = summary[name]
         lines.append(f"  {name:<18} worst {value:.5g}  (sample {number})")
     lines.append(f"  {HELD:<18} {summary[HELD]} of {count} samples")
+    lines.append(f"  {'stopped':<18} {len(stopped)} of {count} samples")
+    for number, message in stopped:
+        lines.append(f"    sample {number}: {message}")
     return "\n".join(lines)
 
 
@@ -111,14 +128,22 @@ def main(argv=None):
 
     try:
         blocks = []
+        stops = 0
         for folder in args.folders:
-            numbers, values = read_corner(folder, args.samples)
-            blocks.append(format_corner(Path(folder).name, len(numbers), summarise(numbers, values)))
+            numbers, values, stopped = read_corner(folder, args.samples)
+            summary = summarise(numbers, values)
+            blocks.append(format_corner(Path(folder).name, args.samples, summary, stopped))
+            stops += len(stopped)
     except RecordError as error:
         print(f"timing_records: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text("\n\n".join(blocks) + "\n")
     print(f"timing_records: wrote {args.output}")
+
+    # The records keep a stopped sample, and the run still fails on it.
+    if stops:
+        print(f"timing_records: {stops} samples stopped in ngspice, listed in {args.output}", file=sys.stderr)
+        return 1
     return 0
 
 

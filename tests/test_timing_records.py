@@ -55,9 +55,10 @@ def run_script(folders, samples, output):
 # STATISTICS
 
 def test_known_corner(tmp_path):
-    numbers, values = records.read_corner(write_corner(tmp_path / "slow_cold"), 3)
+    numbers, values, stopped = records.read_corner(write_corner(tmp_path / "slow_cold"), 3)
     summary = records.summarise(numbers, values)
     assert numbers == [1, 2, 3]
+    assert stopped == []
     assert summary["read_window_log"] == pytest.approx((0.7, 0.1), abs=1e-9)
     assert summary["write_window_log"] == pytest.approx((3.0, 1.0), abs=1e-9)
     assert summary["read_slack_ns"] == (pytest.approx(-1.5, abs=1e-9), 2)
@@ -78,7 +79,7 @@ def test_worst_is_the_least_in_any_order(values):
 
 def test_negative_slack_stays_negative(tmp_path):
     columns = [READ_WINDOW, WRITE_WINDOW, [-0.25, -2.0, -1.0], WRITE_SLACK, START_SLACK, HELD]
-    numbers, values = records.read_corner(write_corner(tmp_path / "sf_cold", columns, "sf_cold"), 3)
+    numbers, values, _ = records.read_corner(write_corner(tmp_path / "sf_cold", columns, "sf_cold"), 3)
     assert records.summarise(numbers, values)["read_slack_ns"] == (pytest.approx(-2.0, abs=1e-9), 2)
 
 
@@ -87,7 +88,7 @@ def test_samples_sort_by_number(tmp_path):
     folder.mkdir()
     for number, slack in [(10, -3.0), (2, 5.0), (1, 6.0)]:
         (folder / f"slow_cold_sample_{number}.log").write_text(log_text(0.7, 3.0, slack, 9.0, 2.0, 1))
-    numbers, values = records.read_corner(folder, 3)
+    numbers, values, _ = records.read_corner(folder, 3)
     assert numbers == [1, 2, 10]
     assert records.summarise(numbers, values)["read_slack_ns"] == (pytest.approx(-3.0), 10)
 
@@ -106,6 +107,40 @@ def test_report_of_two_corners(tmp_path):
     assert "write_window_log   mean 3  sigma 1" in text
     assert "read_slack_ns      worst -1.5  (sample 2)" in text
     assert "write_held         2 of 3 samples" in text
+    assert "stopped            0 of 3 samples" in text
+
+
+# STOPPED SAMPLES
+
+STOPPED_LOG = """Circuit: * run at ss, 0.75 V, 0 C
+doAnalyses: TRAN:  Timestep too small; time = 5.16713e-07, timestep = 1.25e-21: trouble with node "xin_rst.net1"
+Warning from checkvalid: vector read_slack_ns is not available or has zero length.
+ngspice-45 done
+"""
+
+
+def test_stopped_sample_is_listed_and_fails(tmp_path):
+    folder = write_corner(tmp_path / "slow_cold", [values + [0.7] for values in
+                                                   (READ_WINDOW, WRITE_WINDOW, READ_SLACK, WRITE_SLACK, START_SLACK, HELD)])
+    (folder / "slow_cold_sample_4.log").write_text(STOPPED_LOG)
+    output = tmp_path / "out.txt"
+    done = run_script([folder], 4, output)
+    assert done.returncode != 0
+    assert "1 samples stopped" in done.stderr
+    text = output.read_text()
+    assert "slow_cold, 4 samples" in text
+    assert "read_window_log    mean 0.7  sigma 0.1" in text
+    assert "write_held         2 of 4 samples" in text
+    assert "stopped            1 of 4 samples" in text
+    assert 'sample 4: TRAN:  Timestep too small; time = 5.16713e-07' in text
+
+
+def test_stopped_sample_with_figures_is_an_error(tmp_path):
+    folder = write_corner(tmp_path / "slow_cold")
+    log = folder / "slow_cold_sample_2.log"
+    log.write_text(log.read_text().replace("write_held", "write_hold") + STOPPED_LOG)
+    output = tmp_path / "out.txt"
+    assert_fails(run_script([folder], 3, output), output, "no write_held")
 
 
 # BAD INPUT

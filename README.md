@@ -27,19 +27,24 @@ counter, a sign-extended word) no longer fills a column with one value.
                               --> WEN_R, WEN_W, PCH_B, SAE
 ```
 
-| Block | File | Function |
-|---|---|---|
-| bitcell | cells/bitcell.spice | 6T latch and a read_port whose pull-down gate is QB |
-| read_port | cells/read_port.spice | two stacked NMOS from RBL to ground |
-| sense_buffer | cells/sense_buffer.spice | trip inverter (0.35 to 0.46 of VDD), latch transparent while SAE is high |
-| column | cells/column.spice | 16 bit cells, RBL precharge, sense buffer and wire load; RBL is a port |
-| wl_driver | cells/wl_driver.spice | NAND3 and inverter driving one word line |
-| row_decoder | cells/row_decoder.spice | two 2-to-4 predecoders and 32 wl_driver |
-| write_driver | cells/write_driver.spice | static drivers of WBL and WBLB |
-| timer | cells/timer.spice | start delay, pulse flip-flop, dummy word line, replica, enables |
-| replica_load | cells/replica_load.spice | the replica bitline's load for 16 rows |
-| scrambler | rtl/scrambler.sv | registers, flip bit, write and read XORs; synthesised to kit cells |
-| sram16x16 | cells/sram16x16.spice | top level |
+| Block | File | Function | Simulated as |
+|---|---|---|---|
+| bitcell | cells/bitcell.spice | 6T latch and a read_port whose pull-down gate is QB | extracted, in the column |
+| read_port | cells/read_port.spice | two stacked NMOS from RBL to ground | extracted in the column, schematic for the 48 extra rows of the 64-row benches |
+| sense_buffer | cells/sense_buffer.spice | trip inverter (0.35 to 0.46 of VDD), latch transparent while SAE is high | extracted, in the column |
+| column | cells/column.spice, layout/column.py | 16 bit cells, RBL precharge and sense buffer; RBL is a port | drawn and extracted (capacitance) |
+| wl_driver | cells/wl_driver.spice | NAND3 and inverter driving one word line | schematic |
+| row_decoder | cells/row_decoder.spice | two 2-to-4 predecoders and 32 wl_driver | schematic |
+| write_driver | cells/write_driver.spice | static drivers of WBL and WBLB | schematic |
+| timer | cells/timer.spice | start delay, pulse flip-flop, dummy word line, replica, enables | schematic |
+| replica_load | cells/replica_load.spice | the replica bitline's load for 16 rows | schematic |
+| scrambler | rtl/scrambler.sv | registers, flip bit, write and read XORs; synthesised to kit cells | Yosys netlist of kit cells, unrouted |
+| sram16x16 | cells/sram16x16.spice | top level | schematic around the extracted columns |
+
+The schematics carry junction areas. Wire loads that the schematic blocks drive in the macro
+(word lines, SAE, PCH_B, the write and read enables, the replica's dummy word line and bitline,
+and the read bitline of the 48 schematic rows in the 64-row benches) are kit capacitors whose
+values come from the extraction of the drawn column, each with its derivation beside it.
 
 ## Interface
 
@@ -58,76 +63,129 @@ The clock period must be at least 20 ns from 1.08 V and at least 100 ns below 1.
 phases at least 40% of the period. Every access is timed inside the macro, so the clock sets no
 upper bound on any internal window.
 
+## Layout
+
+The read column is drawn by layout/column.py, a script on KLayout's Python API that places the
+kit's sg13_lv_nmos and sg13_lv_pmos PCells and wires them under the ordinary logic rules. The 16 bit
+cells are mirrored in pairs about shared supply rails, with the RBL precharge and the sense buffer
+at the foot of the column. `make gds` builds build/gds/column.gds from the script, and
+`make layout-png` draws doc/column_layout.png with scripts/layout_png.py.
+
+| Figure | Value |
+|---|---|
+| bit cell pitch | 4.55 um x 2.82 um, 12.83 um2 |
+| column, 16 cells with precharge and sense buffer | 4.71 um x 53.14 um bounding box, 250.3 um2 |
+| RBL wire, extracted | 0.50 fF a row (0.51 fF estimated before drawing) |
+| WWL and RWL wire, extracted | 1.40 fF and 1.03 fF a cell (0.64 fF estimated) |
+
+signoff/column.toml holds the column alone under DRC, LVS and capacitance extraction, with
+the bench benches/column_read.sp at typical, slow_cold and fast_hot. In signoff/sram16x16.toml the
+column has its layout and `parasitics = "c"`, so signoff extracts it and every bench of the macro
+runs on 16 extracted columns with the rest schematic.
+
+![column layout](doc/column_layout.png)
+
 ## Results
 
-Every figure below comes from the whole sign-off run (`signoff run signoff/sram16x16.toml`, run
-by .ci/run on a clean clone) on the schematic, with junction areas and estimated wire loads. No
-block is drawn yet, so no figure is extracted, and the column model is not built yet, so none
-comes from a model. The rows that the specification holds on the extracted column are met on the
-schematic and wait for the drawn column. Where a row runs with mismatch, the worst of its samples
-is given. The planted decoder fault (the read word lines' final gates on WEN_W) was caught by
-access_time_typical.
+Every bench of signoff/sram16x16.toml runs on the 16 extracted columns (Magic, capacitance only)
+with the rest of the macro schematic, so the figures below are from the extracted column except
+where a row says schematic. No figure comes from a model yet. The runs are:
 
-| Figure | Condition | Result | Limit | Status |
-|---|---|---|---|---|
-| checkerboard errors (macro_checkerboard) | typical | 0 bits | 0 | met |
-| checkerboard errors | fast_hot, sf_cold, fs_hot | 0 bits | 0 | met |
-| checkerboard errors | slow_cold | no figure, ngspice stops at 1.12 us | 0 | pending |
-| image errors (macro_image) | typical, fast_hot, slow_cold, fs_hot | 0 bits | 0 | met |
-| image errors | sf_cold | no figure, ngspice stops at 0.41 us | 0 | pending |
-| macro clock-to-Q, t_acc (macro_checkerboard) | typical / fast_hot / fs_hot / sf_cold | 3.25 / 2.77 / 9.36 / 10.1 ns | (budget 5 at typical, 40 at 0.75 V) | printed |
-| macro clock-to-Q, t_acc (macro_image) | slow_cold | 14.8 ns | (budget 40) | printed |
-| macro run, ngspice iterations and CPU (macro_checkerboard) | typical / sf_cold, eight runs at once on 8 cores | 58,832 iterations, 2,304 s / 56,049 iterations, 2,738 s | none | printed |
-| standby current (macro_standby) | typical, 0.75 V, 27 C | 17.9 nA | 100 nA | met |
-| checkerboard errors, stretch (macro_checkerboard) | typical, 0.6 V | 0 bits | 0 (stretch, gates nothing) | met |
-| 64-row access time (column64_access) | typical, 1.2 V | 1.11 ns | 5 ns | met on the schematic, extracted pending |
-| 64-row access time | slow_cold / sf_cold / fs_hot / fast_hot | 9.76 / 6.30 / 3.85 / 0.81 ns | 60 ns | met on the schematic, extracted pending |
-| RBL capacitance, 64 rows | all corners | 50.3 to 58.2 fF | 40 to 60 fF | met |
-| stored-1 margin at SAE falling (column64_margin) | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 442 / 456 mV | at least 100 mV | met on the schematic, extracted pending |
-| stored-0 margin at SAE falling | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 282 / 264 mV | at least 100 mV | met on the schematic, extracted pending |
-| stored-1 margin, unscrambled worst case | fast_hot, 0.75 V, 0 C / 85 C | 442 / 454 mV | none | printed |
-| stored-1 margin at a 60 ns window, extrapolated from the droop | fast_hot, 0.75 V, 0 C / 85 C | 440 / 430 mV | none | printed |
-| stored-1 droop in the read window | fast_hot, 0.75 V, 85 C | 4.7 mV in 9.2 ns | none | printed |
-| buffer trip point | fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 281 to 314 / 264 to 297 mV | 0.35 to 0.5 of VDD (budget) | printed |
-| read window slack, SAE falling after SO settled (column16_timing) | slow_cold / sf_cold, mean less 3 sigma of 30 samples | 3.15 / 2.30 ns | at least 0 | met |
-| read window, ln(available over needed) | slow_cold / sf_cold, 30 samples | mean 0.71 / 0.73, sigma 0.074 / 0.066 | mean at least 0.54, sigma at most 0.12 | met |
-| write window slack, WWL falling after both nodes crossed | slow_cold / sf_cold, mean less 3 sigma of 30 samples | 7.96 / 5.59 ns | at least 0 | met |
-| write window, ln(available over needed) | slow_cold / sf_cold, 30 samples | mean 2.95 / 2.92, sigma 0.074 / 0.073 | mean at least 0.54, sigma at most 0.12 | met |
-| written cells holding their new value | slow_cold / sf_cold, 30 samples | every sample | every sample | met |
-| start slack, inputs settled before the word line opens | slow_cold / sf_cold, 30 samples, two clock-tree buffers | 1.83 / 1.99 ns | at least 0 | met |
-| replica bitline droop between accesses | every corner | at most 0.17 mV | at most 10 mV | met |
+- Run A: `signoff run signoff/sram16x16.toml` at commit d34415f on 8 cores, 22 December 2026.
+  Its column16_timing rows are not used here. One of its samples stopped because the deck left
+  rows 2 to 15 of the column without a starting value (design failure notes, "Image bench cells
+  started at their metastable point"), and the deck has since also had its time step capped at
+  0.5 ns ("Macro Newton iteration lost on nodes without conductance"). No other bench changed
+  after that commit.
+- Run B: `make timing-records TIMING_SAMPLES=300 TIMING_JOBS=6` on the committed column16_timing deck. Its
+  samples 1 to 30 use the seeds of the 30 samples that signoff draws for the project rows, and
+  the figures of those rows below are computed from them. The 300-sample records are in the
+  note "Mismatch records of the read and write windows" in doc/.
+- Run C: `signoff run signoff/column.toml`, the drawn column alone. SIGNOFF PASS.
+- Run D: `make -j2 crossings`, in the note "Crossings of supply and temperature" in doc/.
+- Run E: `signoff sim signoff/sram16x16.toml column16_timing --samples 0`, the rows of
+  column16_timing that take no samples, on the committed deck.
+
+Where a row runs with mismatch, the worst of its samples is given. The planted decoder fault
+(the read word lines' final gates on WEN_W) was caught by access_time_typical in run A, and the
+planted layout fault (the RBL via to the sense buffer left out) by LVS in run C.
+
+| Row | Bench, condition | Result | Limit | Source, run | Status |
+|---|---|---|---|---|---|
+| function_typical | macro_checkerboard, typical | 0 bits | 0 | extracted, A | met |
+| checkerboard_errors | macro_checkerboard, all five corners | 0 bits | 0 | extracted, A | met |
+| image_errors | macro_image, all five corners | 0 bits | 0 | extracted, A | met |
+| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V | 0 bits, t_acc 23.5 ns | 0 | extracted, A | met |
+| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.30 / 2.82 / 15.07 / 10.30 / 9.58 ns | none | extracted, A | printed |
+| (printed) macro t_acc | macro_image, same corners | 3.29 / 2.81 / 14.96 / 10.25 / 9.52 ns | none | extracted, A | printed |
+| access_time_typical | column64_access, typical, CLK to XOR output, later of stored 0 and 1 | 3.86 ns | at most 5 ns | extracted, A | met |
+| access_time | column64_access, worst of five corners (slow_cold) | 20.85 ns | at most 60 ns | extracted, A | met |
+| (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.86 / 3.21 / 20.85 / 14.00 / 11.64 ns | none | extracted, A | printed |
+| (printed) RWL 50% to SO 50% | same corners | 1.20 / 0.88 / 10.36 / 6.72 / 4.23 ns | none | extracted, A | printed |
+| rbl_capacitance_min, _max | column64_access, five corners | 49.69 to 56.25 fF | 40 to 60 fF | 16 extracted and 48 schematic rows, A | met |
+| margin_one | column64_margin, fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 443.7 / 458.4 mV | at least 100 mV | extracted, A | met |
+| margin_zero | same | 287.2 / 267.2 mV | at least 100 mV | extracted, A | met |
+| (printed) margins, unscrambled worst case | same | stored 1: 445.3 / 457.0 mV, stored 0: 287.3 / 270.3 mV | none | extracted, A | printed |
+| (printed) stored-1 margin at a 60 ns window, extrapolated from the droop | same | 428.7 / 423.5 mV | none | extracted, A | printed |
+| (printed) stored-1 droop in the read window | same | at most 2.8 mV in 9.1 to 10.4 ns / 6.4 mV in 7.9 to 9.3 ns | none | extracted, A | printed |
+| (printed) buffer trip point | same | 287 to 310 / 270 to 293 mV | budget 0.35 to 0.5 of VDD | extracted, A | printed |
+| standby_current | macro_standby, typical, 0.75 V, 27 C | 18.5 nA | at most 100 nA | extracted, A | met |
+| read_timing_slack | column16_timing, slow_cold / sf_cold, mean less 3 sigma of 30 samples | 2.71 / 1.99 ns | at least 0 | extracted, B | met |
+| read_window_mean, _sigma | same, ln(SAE closing over SO settled) | mean 0.639 / 0.659, sigma 0.077 / 0.074 | mean at least 0.54, sigma at most 0.12 | extracted, B | met |
+| write_timing_slack | same | 7.48 / 5.45 ns | at least 0 | extracted, B | met |
+| write_window_mean, _sigma | same, ln(WWL closing over the later node crossing VDD/2) | mean 2.310 / 2.429, sigma 0.085 / 0.087 | mean at least 0.54, sigma at most 0.12 | extracted, B | met |
+| write_held | same | every sample | every sample | extracted, B | met |
+| start_timing_slack | same, two clock-tree buffers | 1.83 / 1.98 ns | at least 0 | extracted, B | met |
+| replica_idle_droop | column16_timing, five corners, before each edge after reset, writes and reads | at most 0.17 mV (fast_hot) | at most 10 mV | extracted, E | met |
+| replica_idle_droop_short_period | column16_timing, typical and slow_cold at 1.08 V, 20 ns period | at most 0.01 mV | at most 10 mV | extracted, E | met |
+| read_errors (column alone) | column_read, typical / slow_cold / fast_hot | 0 bits | 0 | extracted, C | met |
+| rbl_capacitance_16 (column alone) | column_read, same | 15.27 / 15.27 / 15.46 fF | at most 16 fF | extracted, C | met |
+| DRC, LVS of the column | signoff/column.toml | no violation; 141 devices and 40 ports match | clean | drawn, C | met |
 
 The margins barely move between the scrambled column and the unscrambled worst case, because
 an unaccessed read port storing 0 leaks about 0.4 nA at ff, 0.75 V, 85 C in this kit, which
-droops a 64-row bitline by under 5 mV in the read window. Its effect grows with the column's
-length and the read window. The column model's sweeps over 64 to 256 rows are not built yet.
+droops a 64-row bitline by a few mV in the read window. Its effect grows with the column's
+length and the read window. The column model's sweeps over 64 to 1024 rows are not built yet.
+
+## Simulation settings and run cost
+
+Every configuration runs ngspice with `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13`,
+and the time step is capped at 1 ns in the macro decks and at 0.5 ns in column16_timing. The
+kit's PSP model puts no conductance across its junctions, so nodes between two off devices float
+for the solver, and most nodes hold far less than the default chgtol of 10 fC. Without the shunt and the charge tolerance the whole macro lost
+Newton convergence at 0.75 V (design failure notes, "Macro Newton iteration lost on nodes without
+conductance"). The shunt is 0.1 pS at every node. At typical these settings gave a macro t_acc of
+3.3028 ns and a column64_access time of 3.8594 ns with 52.25 fF, against 3.3100 ns, 3.8612 ns and
+52.27 fF with the first cut's settings (gear integration at reltol 1e-4, the default solver and a
+step cap of a 25th of the period), both with zero errors. The first figures are from run A, the
+second from `signoff sim` of the same two benches at typical on a copy of commit f6b1f26 with the
+first cut's settings.
+The macro's outputs cross VDD/2 between time points 24 ps apart, so the move is within one step.
+
+A full macro run (36 periods) takes 48,744 to 60,059 Newton iterations, 21 to 26 minutes of one
+core with eight runs at once on 8 cores (run A; macro_checkerboard and macro_image print
+iterations and cpu_s). That is over the budget of 10 minutes. The item macro_cpu on
+signoff/pending carries it, and the design failure notes ("Macro run over its CPU budget") give
+the four attempts. Run A took 58:45 on 8 cores and 21,834 s of CPU (364 core-minutes), of which
+the eleven full macro runs took 260. On a 2-core machine the same work would take at least 182
+minutes, over CI's 120 minutes. The item ci_time stays on signoff/pending.
 
 ## Sign-off and tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, Yosys (with read_slang) and the IHP SG13G2 PDK under $PDK_ROOT. signoff runs every bench at
-the corners of signoff/sram16x16.limits.toml and holds each figure to its row. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending, which lists every row not met yet, with its reason, and every part of the
-specification not built yet.
+ngspice, Yosys (with read_slang), Magic, Netgen, KLayout's Python module and the IHP SG13G2 PDK
+under $PDK_ROOT. signoff runs every bench at the corners of signoff/sram16x16.limits.toml and holds
+each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not
+met yet, with its reason, and every part of the specification not built yet.
 
-Two commands do the work:
-
-- `make macro` synthesises the scrambler and runs the transistor macro writing and reading a
-  checkerboard at the typical corner.
-- `make check` runs the Python tests and then `signoff run` on each configuration in signoff/.
-
-`make timing-records` runs column16_timing with 300 mismatch samples at slow_cold and at sf_cold
-and writes build/timing_records.txt: the mean and sigma of both window logarithms, the worst sample
-of each slack and the number of samples that held the write. A sample takes about 35 s of one core
-at slow_cold, so the target takes about six core-hours and neither CI nor `make check` runs it.
-
-`make -j2 crossings` runs the shortest bench of each block at the supply and temperature crossings
-that the corners leave out (ss at 1.32 V, ff at 0.75 V), and column16_timing with the replica's
-gate capacitors replaced by one MIM capacitor (crossings/replica_mim.toml, a variant outside the
-macro). It writes build/crossings/table.txt, and doc/crossings.rst records the figures. CI does not
-run it.
+| Command | What it does |
+|---|---|
+| `make check` | the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
+| `make macro` | synthesises the scrambler and runs macro_checkerboard at typical |
+| `make gds` | builds build/gds/column.gds from layout/column.py |
+| `make layout-png` | draws doc/column_layout.png from the GDS |
+| `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (4,000 s on 8 cores with TIMING_JOBS=6, not in CI) |
+| `make -j2 crossings` | each block's shortest bench at the supply and temperature crossings, and the replica against a MIM load, into build/crossings/table.txt (about 10 minutes on two cores, not in CI) |
 
 CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and calls `make check`.
-The whole run took 83 minutes on 8 cores, 78 of them in the benches, because each macro run takes
-30 to 45 minutes of one core.
