@@ -50,7 +50,8 @@ macro: logic
 
 # column16_timing with mismatch at slow_cold and sf_cold, recorded in build/timing_records.txt
 # signoff sim exits non-zero when a row misses, so its verdict stays in build/timing/CORNER.txt and
-# the records are still written; timing_records.py fails on any missing or unreadable sample.
+# the records are still written. timing_records.py lists a sample that stopped in ngspice and then
+# fails, and fails at once on any missing or unreadable sample.
 TIMING_SAMPLES ?= 300
 TIMING_JOBS    ?= 8
 TIMING_CORNERS := slow_cold sf_cold

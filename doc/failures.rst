@@ -172,7 +172,10 @@ sign-off stays within 200 core-minutes. The first cut took 30 to 45 minutes.
 evaluating the devices, about 18 to 25 ms a Newton iteration here. A run needs 300 to 360 time
 points a period at reltol 1e-4, because each access chains some 30 switching events (clock
 buffer, 24 flip-flops, eight delay stages, pulse flip-flop, decoder, word line, cells, replica,
-sense latch, XOR, output). That sets a floor of about 45,000 iterations for 36 periods.
+sense latch, XOR, output). That sets a floor of about 45,000 iterations for 36 periods. Of the
+4,123 devices, 2,256 are in the 16 columns, 1,128 in the scrambler (736 of them in its 23
+flip-flops), 320 in the decoder, 160 in the bench's input and output buffers, 128 in the write
+drivers and 125 in the timer. Even the whole scrambler is only 27% of the devices.
 
 *Attempts,* each on the whole checkerboard deck at slow_cold unless named, with the whole 36
 periods, run by hand beside other jobs (CPU seconds as ngspice counts them):
@@ -210,5 +213,6 @@ At slow_cold the run took 15,499 time points, 3,960 of them rejected, at 5.1 ite
 Of the accepted points 52% fall in the 25 ns after a rising clock edge and 25% in the 10 ns after a
 falling one, where the inputs change, and 21% are idle steps at the 1 ns cap, so neither the cap
 nor the idle stretch is the lever. The whole sign-off of sram16x16 in that run took 58:45 on 8
-cores and 21,834 s of CPU (364 core-minutes), against 45 minutes and 200 core-minutes, and is on
-signoff/pending as ci_time.
+cores and 21,834 s of CPU (364 core-minutes), against 45 minutes and 200 core-minutes. CI on a
+clean clone of commit 09a6837 took 65:03 and 411 core-minutes, and is on signoff/pending as
+ci_time.

@@ -44,7 +44,8 @@ counter, a sign-extended word) no longer fills a column with one value.
 The schematics carry junction areas. Wire loads that the schematic blocks drive in the macro
 (word lines, SAE, PCH_B, the write and read enables, the replica's dummy word line and bitline,
 and the read bitline of the 48 schematic rows in the 64-row benches) are kit capacitors whose
-values come from the extraction of the drawn column, each with its derivation beside it.
+values come from the drawn column, either its extracted figures per row and per cell or its pitch
+at a Metal3 capacitance per micron. Each says where its value comes from.
 
 ## Interface
 
@@ -167,8 +168,15 @@ core with eight runs at once on 8 cores (run A; macro_checkerboard and macro_ima
 iterations and cpu_s). That is over the budget of 10 minutes. The item macro_cpu on
 signoff/pending carries it, and the design failure notes ("Macro run over its CPU budget") give
 the four attempts. Run A took 58:45 on 8 cores and 21,834 s of CPU (364 core-minutes), of which
-the eleven full macro runs took 260. On a 2-core machine the same work would take at least 182
-minutes, over CI's 120 minutes. The item ci_time stays on signoff/pending.
+the eleven full macro runs took 260.
+
+CI on a clean clone (`bash .ci/run` at commit 09a6837, with an empty HOME, on this machine's 8
+cores) took 65:03 and 24,653 s of CPU, 411 core-minutes, almost all of it in the benches. It ended
+SIGNOFF PASS for the column and SIGNOFF OPEN for sram16x16, with every failing row on
+signoff/pending and every other row at the figures of the table above. Its macro runs took the
+same iterations as in run A and 1,366 to 1,764 s of one core each. On a 2-core machine the same
+work would take at least 205 minutes, over CI's 120 minutes, so CI misses its budget of 45 minutes
+on 8 cores and 200 core-minutes. The item ci_time stays on signoff/pending.
 
 ## Sign-off and tools
 
