@@ -38,27 +38,32 @@ module column #(
 
     real c_bl;
 
-    function automatic void expect_key(input int fd, input string key);
-        string found;
-        int    count;
-        count = $fscanf(fd, "%s", found);
-        if (count != 1 || found != key)
-            $fatal(1, "column: %s: expected '%s', found '%s'", PARAMETERS, key, found);
+    // Lines starting with '#' are comments.
+    function automatic string next_line(input int fd);
+        string line;
+        while (!$feof(fd)) begin
+            line = "";
+            if ($fgets(line, fd) == 0) break;
+            if (line.len() > 1 && line[0] != "#") return line;
+        end
+        $fatal(1, "column: %s ends early", PARAMETERS);
+        return "";
     endfunction
 
     function automatic real read_real(input int fd, input string key);
-        real value;
-        expect_key(fd, key);
-        if ($fscanf(fd, "%f", value) != 1)
-            $fatal(1, "column: %s: no number after '%s'", PARAMETERS, key);
+        string line, found;
+        real   value;
+        line = next_line(fd);
+        if ($sscanf(line, "%s %f", found, value) != 2 || found != key)
+            $fatal(1, "column: %s: expected '%s' and a number, found '%s'", PARAMETERS, key, line);
         return value;
     endfunction
 
     initial begin : load
-        int fd;
-        int k;
-        int count;
-        real v, read_zero_a, read_one_a, leak_zero_a, leak_one_a, precharge_a;
+        int    fd;
+        int    k;
+        string line;
+        real   v, read_zero_a, read_one_a, leak_zero_a, leak_one_a, precharge_a;
         fd = $fopen(PARAMETERS, "r");
         if (fd == 0) $fatal(1, "column: cannot open %s", PARAMETERS);
         vdd        = read_real(fd, "vdd");
@@ -71,17 +76,18 @@ module column #(
         if (points < 2 || points > MAX_POINTS)
             $fatal(1, "column: %s: %0d table points, 2 to %0d allowed", PARAMETERS, points, MAX_POINTS);
         for (k = 0; k < points; k++) begin
-            count = $fscanf(fd, "%f %f %f %f %f %f", v, read_zero_a, read_one_a, leak_zero_a,
-                            leak_one_a, precharge_a);
-            if (count != 6) $fatal(1, "column: %s: table row %0d is short", PARAMETERS, k);
+            line = next_line(fd);
+            if ($sscanf(line, "%f %f %f %f %f %f", v, read_zero_a, read_one_a, leak_zero_a,
+                        leak_one_a, precharge_a) != 6)
+                $fatal(1, "column: %s: table row %0d is short", PARAMETERS, k);
+            if (k > 0 && v <= table_v[k-1])
+                $fatal(1, "column: %s: table voltages must rise", PARAMETERS);
             table_v[k]                = v;
             current[READ_ZERO][k]     = read_zero_a;
             current[READ_ONE][k]      = read_one_a;
             current[LEAK_ZERO][k]     = leak_zero_a;
             current[LEAK_ONE][k]      = leak_one_a;
             current[PRECHARGE_OFF][k] = precharge_a;
-            if (k > 0 && table_v[k] <= table_v[k-1])
-                $fatal(1, "column: %s: table voltages must rise", PARAMETERS);
         end
         $fclose(fd);
         c_bl = c_fixed + ROWS * c_row;
