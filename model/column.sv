@@ -3,7 +3,7 @@
 
 module column #(
     parameter int    ROWS       = 16,
-    parameter string PARAMETERS = "column_parameters.txt",  // written by model/characterise.py
+    parameter        PARAMETERS = "column_parameters.txt",  // written by model/characterise.py; untyped, as Icarus passes no string parameter on
     parameter real   STEP_NS    = 0.001                     // integration step
 ) (
     input  logic            WBL,
