@@ -178,6 +178,33 @@ def access_times(time, q, edges, samples, cycles, vdd):
     return times
 
 
+def hold_times(time, q, edges, samples, cycles, vdd):
+    """For each read, the time from its clock edge until a Q bit first leaves the level it held at the edge
+    by more than the rail limit allows, or None where Q stays."""
+    departure = (1 - HIGH) * vdd
+    times = []
+    for k, cycle in enumerate(cycles):
+        if cycle["operation"] != "read":
+            continue
+        window = (time >= edges[k]) & (time <= samples[k + 1])
+        held = np.array([np.interp(edges[k], time, q[:, bit]) for bit in range(q.shape[1])])
+        first = np.inf
+        for bit in range(q.shape[1]):
+            for moment in crossings(time[window], q[window, bit], held[bit] - departure) if held[bit] > vdd / 2 \
+                    else crossings(time[window], q[window, bit], held[bit] + departure):
+                first = min(first, moment)
+                break
+        times.append(float(first - edges[k]) if np.isfinite(first) else None)
+    return times
+
+
+def shortest_hold(times):
+    found = [value for value in times if value is not None]
+    if not found:
+        raise MeasureError("no read changed Q, which leaves no hold time")
+    return min(found)
+
+
 def worst_access(times):
     found = [value for value in times if value is not None]
     if not found:
@@ -228,6 +255,7 @@ def measure(case_path, q_path, log_path, vdd):
     return {
         "errors": count_errors(values, expected_words(cycles), vdd),
         "t_acc_ns": worst_access(access_times(time, q, edges, samples, cycles, vdd)) * 1e9,
+        "t_qh_ns": shortest_hold(hold_times(time, q, edges, samples, cycles, vdd)) * 1e9,
         "iterations": iterations,
         "cpu_s": seconds,
     }
@@ -247,6 +275,7 @@ def main(argv=None):
         return 1
     print(f"errors = {figures['errors']}")
     print(f"t_acc_ns = {figures['t_acc_ns']:.4f}")
+    print(f"t_qh_ns = {figures['t_qh_ns']:.4f}")
     print(f"iterations = {figures['iterations']}")
     print(f"cpu_s = {figures['cpu_s']:g}")
     return 0

@@ -132,9 +132,10 @@ def test_clean_run(tmp_path):
     done = run_script(*write_run(tmp_path, *waveforms(cycles), cycles))
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
-    assert list(values) == ["errors", "t_acc_ns", "iterations", "cpu_s"]
+    assert list(values) == ["errors", "t_acc_ns", "t_qh_ns", "iterations", "cpu_s"]
     assert values["errors"] == 0
     assert values["t_acc_ns"] == pytest.approx(ACCESS * 1e9, abs=1e-3)
+    assert values["t_qh_ns"] == pytest.approx((ACCESS - 0.3 * Q_RAMP) * 1e9, abs=1e-3)
     assert values["iterations"] == 31294
     assert values["cpu_s"] == pytest.approx(211.113)
 
@@ -181,6 +182,26 @@ def test_worst_access_in_either_order(order):
     delays = list(np.linspace(1.0e-9, 4.0e-9, 16)[::order])
     _, access = measured(*waveforms(cycles, delays=delays), cycles)
     assert access == pytest.approx(4.0e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shortest_hold_in_either_order(order):
+    cycles = make_cycles()
+    delays = list(np.linspace(1.0e-9, 4.0e-9, 16)[::order])
+    time, clock, q = waveforms(cycles, delays=delays)
+    edges = macro.rising_edges(time, clock, VDD)
+    holds = macro.hold_times(time, q, edges, macro.sample_times(edges), cycles, VDD)
+    # Q leaves its old rail by 0.2 VDD a fifth of the way up its ramp
+    assert macro.shortest_hold(holds) == pytest.approx(1.0e-9 - 0.3 * Q_RAMP, abs=2e-12)
+
+
+def test_hold_is_the_first_bit_to_move():
+    cycles = make_cycles()
+    time, clock, q = waveforms(cycles)
+    q[:, 3] = np.interp(time, time - 0.5e-9, q[:, 3])    # bit 3 moves 0.5 ns early
+    edges = macro.rising_edges(time, clock, VDD)
+    holds = macro.hold_times(time, q, edges, macro.sample_times(edges), cycles, VDD)
+    assert min(holds) == pytest.approx(ACCESS - 0.5e-9 - 0.3 * Q_RAMP, abs=2e-12)
 
 
 def test_crossing_after_the_sample_is_not_an_access():

@@ -1,0 +1,183 @@
+import argparse
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class RunError(Exception):
+    pass
+
+
+def read_point(run_folder):
+    """Supply, temperature and printed figures of one signoff run folder."""
+    deck = os.path.join(run_folder, "run.sp")
+    log = os.path.join(run_folder, "run.log")
+    for path in (deck, log):
+        if not os.path.isfile(path):
+            raise RunError(f"{path} is missing")
+    vdd = temp = None
+    with open(deck) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".temp":
+                temp = float(words[1])
+            match = re.match(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", line.strip(), re.IGNORECASE)
+            if match:
+                vdd = float(match.group(1))
+    if vdd is None or temp is None:
+        raise RunError(f"{deck} gives no supply or temperature")
+    figures = {}
+    with open(log) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return {"vdd": vdd, "temp": temp, "figures": figures}
+
+
+def read_points(runs, bench, names):
+    folders = sorted(glob.glob(os.path.join(runs, "spec", bench, "*")))
+    folders = [folder for folder in folders if os.path.isdir(folder)]
+    if not folders:
+        raise RunError(f"no runs of {bench} under {runs}")
+    points = []
+    for folder in folders:
+        point = read_point(folder)
+        missing = [name for name in names if name not in point["figures"]]
+        if missing:
+            raise RunError(f"{folder} printed no {', '.join(missing)}")
+        points.append(point)
+    return points
+
+
+def figure_axes(width=4.2, height=3.0):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    figure, axes = pyplot.subplots(figsize=(width, height), dpi=100)
+    axes.grid(True, linewidth=0.4, alpha=0.6)
+    return figure, axes
+
+
+def save(figure, png):
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+# ACCESS AGAINST SUPPLY
+def plot_access(runs, png):
+    points = read_points(runs, "column64_access", ["t_access_ns"])
+    figure, axes = figure_axes()
+    for temp in sorted({point["temp"] for point in points}):
+        chosen = sorted((point for point in points if point["temp"] == temp), key=lambda point: point["vdd"])
+        axes.plot([point["vdd"] for point in chosen], [point["figures"]["t_access_ns"] for point in chosen],
+                  marker="o", markersize=3, label=f"{temp:g} C")
+    axes.set_yscale("log")
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("t_access, CLK to Q (ns)")
+    axes.set_title("64-row bench, tt, extracted column", fontsize=9)
+    axes.legend(fontsize=8)
+    save(figure, png)
+
+
+# STANDBY AGAINST TEMPERATURE
+PARTS = (("idd_array_na", "array"), ("idd_periphery_na", "periphery"), ("idd_logic_na", "logic"))
+
+
+def plot_standby(runs, png):
+    points = read_points(runs, "standby_split", [name for name, _ in PARTS])
+    points.sort(key=lambda point: point["temp"])
+    temps = np.array([point["temp"] for point in points])
+    figure, axes = figure_axes()
+    bottom = np.zeros(len(points))
+    width = 0.6 * np.min(np.diff(temps)) if len(temps) > 1 else 10.0
+    for name, label in PARTS:
+        values = np.array([point["figures"][name] for point in points])
+        axes.bar(temps, values, width=width, bottom=bottom, label=label)
+        bottom += values
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("standby current (nA)")
+    axes.set_title(f"tt, {points[0]['vdd']:g} V, clock stopped", fontsize=9)
+    axes.legend(fontsize=8)
+    save(figure, png)
+
+
+# READ WAVEFORMS
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise RunError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise RunError(f"{path} has {data.shape[1]} columns, {2 * columns} expected")
+    return data[:, 0], data[:, 1::2]
+
+
+def plot_read(run, png):
+    signals = ("CLK", "RWL1", "RBL", "SO", "Q")
+    figure, rows = None, None
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    figure, rows = pyplot.subplots(2, 1, figsize=(4.6, 4.2), dpi=100, sharex=True)
+    for axes, (name, title) in zip(rows, (("read_zero.txt", "stored 0 under 63 ones"),
+                                          ("read_one.txt", "stored 1 under 63 zeros"))):
+        time, values = read_table(os.path.join(run, name), len(signals))
+        start = time[np.argmax(values[:, 0] > 0.5 * values[:, 0].max())]
+        for index, signal in enumerate(signals):
+            axes.plot(1e9 * (time - start), values[:, index], linewidth=1, label=signal)
+        axes.set_title(title, fontsize=9)
+        axes.set_ylabel("V")
+        axes.grid(True, linewidth=0.4, alpha=0.6)
+    rows[0].legend(fontsize=7, ncol=5, loc="lower right")
+    rows[-1].set_xlabel("time from CLK rising (ns)")
+    save(figure, png)
+
+
+# VMIN AGAINST ROWS
+def plot_vmin(table, png):
+    if not os.path.isfile(table):
+        raise RunError(f"{table} is missing")
+    rows = {}
+    with open(table) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 3:
+                raise RunError(f"{table}: unreadable line '{line.strip()}'")
+            rows.setdefault(words[1], []).append((int(words[0]), float(words[2])))
+    if set(rows) != {"scrambled", "unscrambled"}:
+        raise RunError(f"{table} must hold scrambled and unscrambled rows")
+    figure, axes = figure_axes()
+    for label, values in sorted(rows.items()):
+        values.sort()
+        axes.plot([count for count, _ in values], [vmin for _, vmin in values], marker="o", markersize=3,
+                  label=label)
+    axes.set_xscale("log", base=2)
+    axes.set_xlabel("rows on the read bitline")
+    axes.set_ylabel("Vmin (V)")
+    axes.set_title("model, ff, 85 C", fontsize=9)
+    axes.legend(fontsize=8)
+    save(figure, png)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("plot", choices=["access", "standby", "read", "vmin"])
+    parser.add_argument("source", help="a signoff --out folder, a run folder (read) or a Vmin table (vmin)")
+    parser.add_argument("png")
+    args = parser.parse_args()
+    plot = {"access": plot_access, "standby": plot_standby, "read": plot_read, "vmin": plot_vmin}[args.plot]
+    try:
+        plot(args.source, args.png)
+    except (RunError, OSError, ValueError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()
