@@ -124,3 +124,22 @@ build/crossings/%.txt: $(CROSSING_INPUTS) | logic gds
 	signoff sim $(config_$(patsubst %_mos,%,$(word 1,$(subst ., ,$*)))) $(CROSSING_DEFINE) \
 	  $(patsubst %_mim,%,$(patsubst %_mos,%,$(word 1,$(subst ., ,$*)))) \
 	  $(point_$(word 2,$(subst ., ,$*))) --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
+
+# DATASHEET
+# Curves of the datasheet from datasheet/records.toml, which judges nothing and is not part of CI.
+# standby: 4 runs of one core, about 5 minutes; access: 15 runs, about 14 core-minutes.
+.PHONY: datasheet-runs datasheet-plots
+
+build/datasheet/sram16x16_split.spice: cells/sram16x16.spice datasheet/split_supplies.py
+	@mkdir -p build/datasheet
+	$(PYTHON) datasheet/split_supplies.py cells/sram16x16.spice -o $@
+
+datasheet-runs: logic gds build/datasheet/sram16x16_split.spice
+	signoff sim datasheet/records.toml standby_split --corner typical --at vdd=0.75 --at temp=0,27,55,85 \
+	  -j 2 --out build/datasheet/standby > build/datasheet/standby.txt 2>&1
+	signoff sim datasheet/records.toml column64_access --corner typical --at vdd=0.75,0.9,1.08,1.2,1.32 \
+	  --at temp=0,27,85 -j 2 --out build/datasheet/access > build/datasheet/access.txt 2>&1 || true
+
+datasheet-plots:
+	$(PYTHON) datasheet/plots.py standby build/datasheet/standby doc/standby_vs_temperature.png
+	$(PYTHON) datasheet/plots.py access build/datasheet/access doc/access_vs_supply.png

@@ -64,6 +64,14 @@ def figure_axes(width=4.2, height=3.0):
     return figure, axes
 
 
+def plain_log_ticks(axes):
+    from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
+    axes.yaxis.set_major_locator(LogLocator(base=10, subs=(1.0, 2.0, 5.0)))
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.ticklabel_format(axis="y", style="plain")
+
+
 def save(figure, png):
     figure.tight_layout()
     figure.savefig(png)
@@ -78,6 +86,7 @@ def plot_access(runs, png):
         axes.plot([point["vdd"] for point in chosen], [point["figures"]["t_access_ns"] for point in chosen],
                   marker="o", markersize=3, label=f"{temp:g} C")
     axes.set_yscale("log")
+    plain_log_ticks(axes)
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("t_access, CLK to Q (ns)")
     axes.set_title("64-row bench, tt, extracted column", fontsize=9)
@@ -90,16 +99,15 @@ PARTS = (("idd_array_na", "array"), ("idd_periphery_na", "periphery"), ("idd_log
 
 
 def plot_standby(runs, png):
-    points = read_points(runs, "standby_split", [name for name, _ in PARTS])
+    points = read_points(runs, "standby_split", [name for name, _ in PARTS] + ["idd_na"])
     points.sort(key=lambda point: point["temp"])
-    temps = np.array([point["temp"] for point in points])
+    temps = [point["temp"] for point in points]
     figure, axes = figure_axes()
-    bottom = np.zeros(len(points))
-    width = 0.6 * np.min(np.diff(temps)) if len(temps) > 1 else 10.0
-    for name, label in PARTS:
-        values = np.array([point["figures"][name] for point in points])
-        axes.bar(temps, values, width=width, bottom=bottom, label=label)
-        bottom += values
+    for name, label in PARTS + (("idd_na", "macro"),):
+        axes.plot(temps, [point["figures"][name] for point in points], marker="o", markersize=3, label=label,
+                  linewidth=2 if name == "idd_na" else 1)
+    axes.set_yscale("log")
+    plain_log_ticks(axes)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("standby current (nA)")
     axes.set_title(f"tt, {points[0]['vdd']:g} V, clock stopped", fontsize=9)
