@@ -134,6 +134,8 @@ build/datasheet/sram16x16_split.spice: cells/sram16x16.spice datasheet/split_sup
 	@mkdir -p build/datasheet
 	$(PYTHON) datasheet/split_supplies.py cells/sram16x16.spice -o $@
 
+# The access sweep misses access_time_typical below 1.2 V by design, so its exit status is dropped
+# and datasheet/plots.py fails instead on any run that printed no access time.
 datasheet-runs: logic gds build/datasheet/sram16x16_split.spice
 	signoff sim datasheet/records.toml standby_split --corner typical --at vdd=0.75 --at temp=0,27,55,85 \
 	  -j 2 --out build/datasheet/standby > build/datasheet/standby.txt 2>&1
