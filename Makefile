@@ -13,7 +13,7 @@ DONT_USE := -dont_use *fill* -dont_use *decap* -dont_use *antenna* -dont_use *si
 # transistors); empty it to map the enables as muxes.
 CLOCKGATE := clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 2
 
-.PHONY: logic check-logic test check macro timing-records crossings
+.PHONY: logic check-logic logic-bench test check macro timing-records crossings
 
 logic: build/scrambler.spice
 
@@ -40,6 +40,17 @@ build/scrambler.spice: build/scrambler_synth.v scripts/netlist_spice.py
 # By-hand check of the converter on the real synthesised netlist (needs the PDK).
 check-logic: build/scrambler.spice
 	$(PYTHON) tests/test_netlist_spice.py build/scrambler.spice build/scrambler_synth.v $(CELL_SPICE)
+
+# The scrambler around 16 column models in Icarus. signoff runs it with LOGIC_DIR set to its
+# run folder. The column parameter file is a macro, since Icarus can't pass a string parameter on.
+LOGIC_DIR         ?= build/logic
+COLUMN_PARAMETERS ?= tests/cases/column_typical.txt
+LOGIC_SOURCES     := rtl/scrambler.sv model/column.sv model/logic_tb.sv
+
+logic-bench:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 '-DCOLUMN_PARAMETERS="$(COLUMN_PARAMETERS)"' -o $(LOGIC_DIR)/logic_tb.vvp $(LOGIC_SOURCES)
+	vvp -n -l $(LOGIC_DIR)/logic.log $(LOGIC_DIR)/logic_tb.vvp
 
 test:
 	$(PYTHON) -m pytest -q tests
