@@ -90,7 +90,7 @@ runs on 16 extracted columns with the rest schematic.
 
 Every bench of signoff/sram16x16.toml runs on the 16 extracted columns (Magic, capacitance only)
 with the rest of the macro schematic, so the figures below are from the extracted column except
-where a row says schematic. No figure comes from a model yet. The runs are:
+where a row says schematic. No figure in this section comes from a model. The runs are:
 
 - Run A: `signoff run signoff/sram16x16.toml` at commit d34415f on 8 cores, 22 December 2026.
   Its column16_timing rows are not used here. One of its samples stopped because the deck left
@@ -148,6 +148,47 @@ an unaccessed read port storing 0 leaks about 0.4 nA at ff, 0.75 V, 85 C in this
 droops a 64-row bitline by a few mV in the read window. Its effect grows with the column's
 length and the read window. The column model's sweeps over 64 to 1024 rows are not built yet.
 
+## Logic bench
+
+model/logic_tb.sv runs rtl/scrambler.sv around 16 instances of the column model (model/column.sv)
+in Icarus Verilog 13.0. The timer and row decoder are a behavioural stand-in in the testbench. The
+addressed word line rises 2 ns after CLK and stays high for 1.5 ns. For a read, SAE and PCH_B are
+high during the pulse, SAE falls at its end and PCH_B 0.2 ns later. While RST_N is low, SAE is
+held high and PCH_B low, so the latches follow a precharged RBL. The columns read
+tests/cases/column_typical.txt, a hand-set typical parameter file that stands in until the
+characterised one replaces it. The clock period is 20 ns, the seed is fixed, and the run stops with
+an error after 4,000 cycles.
+
+The testbench checks the following:
+
+- Reset. The macro powers up with RST_N and every input unknown, then RST_N is driven low with the
+  clock running. From the release on, any bit of Q, a_q, wd, rd or wr that is ever unknown or
+  floating is counted, and Q must read FFFF. A second reset mid-run must return Q to FFFF and
+  leave the array as it was.
+- Function. Every address, walking ones and zeros, all zeros, all ones, a read right after each
+  write, idle cycles, writes with CE low and 800 random cycles. Every read is compared with the
+  plain data written, and Q must not move outside a read cycle.
+- Scrambling. All 242 columns of plain data that change value at most twice down the 16 rows are
+  written through the scrambler, 16 columns a pass. The ones are counted in each model's cells,
+  the cells must hold the plain data inverted on rows whose flip bit is 1, and every row is read
+  back.
+
+The figures come from the model, in `signoff sim signoff/sram16x16.toml logic --corner typical`
+at commit 970d506 (1,590 cycles, 719 reads, 666 writes, 13 s of one core). `make logic-bench`
+runs the same testbench by hand.
+
+| Figure | Row | Result | Limit | Status |
+|---|---|---|---|---|
+| failures | logic_bench_failures | 0 checks | 0 | met |
+| unknown_outputs | logic_reset_unknown | 0 bits | 0 | met |
+| columns_checked | scramble_columns_checked | 242 columns | at least 242 | met |
+| min_ones | scramble_min_ones | 6 ones | at least 6 | met |
+| max_ones | scramble_max_ones | 10 ones | at most 10 | met |
+
+The planted logic fault (tests/faults/read_xor_removed.patch, Q taken from SO without the
+read-restore XOR) was caught by the same command on a copy of the project with the patch applied.
+It gave 924 failures, and the other four rows were still met.
+
 ## Simulation settings and run cost
 
 Every configuration runs ngspice with `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13`,
@@ -191,6 +232,7 @@ met yet, with its reason, and every part of the specification not built yet.
 |---|---|
 | `make check` | the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make macro` | synthesises the scrambler and runs macro_checkerboard at typical |
+| `make logic-bench` | the scrambler around 16 column models in Icarus, into build/logic (about 11 s) |
 | `make gds` | builds build/gds/column.gds from layout/column.py |
 | `make layout-png` | draws doc/column_layout.png from the GDS |
 | `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (4,000 s on 8 cores with TIMING_JOBS=6, not in CI) |
