@@ -124,7 +124,7 @@ module logic_tb;
         end
     endtask
 
-    // One clock cycle: inputs change while CLK is low, Q is checked before the next falling edge.
+    // One clock cycle. Inputs change while CLK is low, and Q is checked 0.5 ns before CLK falls.
     task automatic cycle(input logic ce, input logic we, input logic [3:0] address,
                          input logic [15:0] data, input string what);
         @(negedge CLK);
@@ -233,8 +233,9 @@ module logic_tb;
         int          operation;
         int          changes;
 
-        // power-up
         $timeformat(-9, 1, " ns", 0);
+
+        // power-up
         {CE, WE, A, D} = 'x;
         RST_N = 1'bx;
         #0.5;
