@@ -29,6 +29,8 @@ module access_tb;
     endtask
 
     // RWL, SAE and PCH_B switch together at RWL 50%, as the transistor timer sets them.
+    // A stored 0 is read once RBL is below the trip point, since SO may still hold a 0 from the last
+    // read. The read is held for both buffer delays after that, so no SO event is pending at the close.
     task automatic read(input int row, input logic value, output real delay_ns);
         real start;
         start = $realtime;
@@ -36,13 +38,18 @@ module access_tb;
         SAE      = 1'b1;
         PCH_B    = 1'b1;
         fork
-            wait (SO === value);
+            begin
+                wait (value === 1'b1 || RBL < dut.v_trip);
+                wait (SO === value);
+            end
             #(LIMIT_NS);
         join_any
         disable fork;
         if (SO !== value) $fatal(1, "access_tb: row %0d did not read %b within %0.0f ns", row, value, LIMIT_NS);
         delay_ns = $realtime - start;
-        #1 SAE = 1'b0;
+        #(dut.t_buf_fall + dut.t_buf_rise + 1.0);
+        if (SO !== value) $fatal(1, "access_tb: row %0d did not hold %b", row, value);
+        SAE = 1'b0;
         RWL[row] = 1'b0;
         #1 PCH_B = 1'b0;
         #5;

@@ -330,9 +330,9 @@ quit
 
 def split_capacitance(capacitance):
     """Fixed and per-row parts from the capacitance at two row counts."""
-    (rows_low, low), (rows_high, high) = sorted(capacitance.items())
-    if rows_high == rows_low:
+    if len(capacitance) != 2:
         raise CharacterisationError("the capacitance needs two row counts")
+    (rows_low, low), (rows_high, high) = sorted(capacitance.items())
     c_row = (high - low) / (rows_high - rows_low)
     c_fixed = low - rows_low * c_row
     if c_row <= 0 or c_fixed <= 0:
