@@ -19,13 +19,14 @@ ROWS = 16
 ACCESSED_ROW = 1
 TABLE_STEPS = 40
 TRIP_STEP_V = 0.25e-3
-LIMIT_PCT = 15.0
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-NGSPICE_FAILURE = re.compile(r"^\s*Error\b|doAnalyses:|[Tt]imestep too small|simulation\(s\) aborted|"
-                             r"no such vector|cannot open", re.MULTILINE)
-
+NGSPICE_FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|doAnalyses:|[Tt]imestep too small|"
+                             r"simulation\(s\) aborted|interrupted due to error|no such (vector|command)|"
+                             r"^Undefined parameter|Unable to (open|find)|cannot open|^Too (few|many) parameters",
+                             re.MULTILINE)
+LEAK_LIMIT_A = 10e-9
 
 CPU_SECONDS = {}
 
@@ -153,6 +154,8 @@ def check_table(table, vdd):
         raise CharacterisationError("an unaccessed stored 0 leaks more than 1% of the read current")
     if np.max(np.abs(leak_one[top])) > 0.01 * np.min(read_zero[top]):
         raise CharacterisationError("an unaccessed stored 1 leaks more than 1% of the read current")
+    if max(np.max(np.abs(leak_zero)), np.max(np.abs(leak_one)), np.max(np.abs(precharge))) > LEAK_LIMIT_A:
+        raise CharacterisationError(f"a leakage current exceeds {LEAK_LIMIT_A:.0e} A")
     if np.max(np.abs(precharge)) > 0.01 * np.min(read_zero[top]):
         raise CharacterisationError("the off precharge passes more than 1% of the read current")
     if precharge[0] < 0:
@@ -597,11 +600,11 @@ def main(argv=None):
             "t_buf_rise_ns": 1e9 * t_buf_rise,
             "i_read_ua": 1e6 * table[-1, 1],
             "i_read_trip_ua": 1e6 * interpolate(table, v_trip, 1),
-            "i_read_one_na": 1e9 * table[-1, 2],
-            "i_leak_zero_na": 1e9 * table[-1, 3],
-            "i_leak_one_na": 1e9 * table[-1, 4],
-            "i_leak_zero_port_na": 1e9 * port_zero[-1],
-            "i_precharge_off_na": 1e9 * table[0, 5],
+            "i_read_one_pa": 1e12 * table[-1, 2],
+            "i_leak_zero_pa": 1e12 * table[-1, 3],
+            "i_leak_zero_port_pa": 1e12 * port_zero[-1],
+            "i_leak_one_pa": 1e12 * table[-1, 4],
+            "i_precharge_off_pa": 1e12 * table[0, 5],
         }
         figures.update(path)
 
@@ -632,7 +635,8 @@ def main(argv=None):
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    figures["cpu_reference_s"] = CPU_SECONDS.get("reference", 0.0)
+    if "reference" in CPU_SECONDS:
+        figures["cpu_reference_s"] = CPU_SECONDS["reference"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

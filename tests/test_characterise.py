@@ -143,7 +143,10 @@ def test_table_catches_a_sign_or_a_lost_state():
     with pytest.raises(Error, match="stored 1 draws"):
         characterise.check_table(characterise.current_table(voltage, idle_zero, idle_one, read_zero,
                                                             read_zero, port_one), VDD)
-    with pytest.raises(Error, match="precharge"):
+    with pytest.raises(Error, match="leakage"):
+        characterise.check_table(characterise.current_table(voltage, idle_zero + 16e-8, idle_one, read_zero,
+                                                            read_one, port_one), VDD)
+    with pytest.raises(Error, match="leakage"):
         characterise.check_table(characterise.current_table(voltage, idle_zero, idle_one, read_zero, read_one,
                                                             port_one + 1e-6 / 16), VDD)
 
