@@ -379,17 +379,20 @@ quit
 """
     run_ngspice(deck, "buffer", setup.folder)
     wave = read_table(setup.folder / "buffer.txt")
-    time = column(wave, "time", "buffer.txt")
-    rbl = column(wave, "v(rbl)", "buffer.txt")
-    sae = column(wave, "v(sae)", "buffer.txt")
-    so = column(wave, "v(so)", "buffer.txt")
+    return buffer_delays({name: column(wave, name, "buffer.txt") for name in ("time", "v(rbl)", "v(sae)", "v(so)")},
+                         vdd, v_trip, t_fall, t_restore)
+
+
+def buffer_delays(wave, vdd, v_trip, t_fall, t_restore):
+    """SO falling after RBL crosses the trip point, and SO rising after SAE opens on a high RBL."""
+    time, rbl, sae, so = wave["time"], wave["v(rbl)"], wave["v(sae)"], wave["v(so)"]
     through = crossing(time, rbl, v_trip, "fall")
-    t_buf_fall = crossing(time, so, vdd / 2, "fall", after=t_fall) - through
+    fallen = crossing(time, so, vdd / 2, "fall", after=t_fall)
     opened = crossing(time, sae, vdd / 2, "rise", after=t_restore)
-    t_buf_rise = crossing(time, so, vdd / 2, "rise", after=t_restore) - opened
-    if crossing(time, so, vdd / 2, "fall", after=t_fall) < t_fall:
-        raise CharacterisationError("SO fell before RBL was ramped")
-    return t_buf_fall, t_buf_rise
+    risen = crossing(time, so, vdd / 2, "rise", after=fallen)
+    if fallen < through or risen < opened:
+        raise CharacterisationError("SO switched before RBL crossed the trip point or before SAE opened")
+    return fallen - through, risen - opened
 
 
 # START, XOR AND WINDOW

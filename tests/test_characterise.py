@@ -236,6 +236,29 @@ def test_path_delays_reject_a_wrong_read():
         characterise.path_delays(path_wave(so_zero_rises=True), VDD)
 
 
+# BUFFER DELAYS
+
+def buffer_wave(so_rises_early=False):
+    ns = 1e-9
+    time = np.linspace(0.0, 20.0, 2001) * ns
+    rbl = np.interp(time, [0, 1 * ns, 3 * ns, 8 * ns, 8.02 * ns], [VDD, VDD, 0, 0, VDD])
+    sae = VDD - edge(time, 6 * ns, True) + edge(time, 10 * ns, True)
+    rise = 9 * ns if so_rises_early else 10.08 * ns
+    so = VDD - edge(time, 2.6 * ns, True) + edge(time, rise, True)
+    return {"time": time, "v(rbl)": rbl, "v(sae)": sae, "v(so)": so}
+
+
+def test_buffer_delays_of_known_edges():
+    fall, rise = characterise.buffer_delays(buffer_wave(), VDD, 0.6, 1e-9, 8e-9)
+    assert fall == pytest.approx(0.6e-9)
+    assert rise == pytest.approx(0.08e-9)
+
+
+def test_buffer_delays_reject_a_rise_before_sae():
+    with pytest.raises(Error, match="before SAE opened"):
+        characterise.buffer_delays(buffer_wave(so_rises_early=True), VDD, 0.6, 1e-9, 8e-9)
+
+
 # PARAMETER FILE
 
 def test_parameter_file_order(tmp_path):
