@@ -156,3 +156,22 @@ datasheet-runs: logic gds build/datasheet/sram16x16_split.spice
 datasheet-plots:
 	$(PYTHON) datasheet/plots.py standby build/datasheet/standby doc/standby_vs_temperature.png
 	$(PYTHON) datasheet/plots.py access build/datasheet/access doc/access_vs_supply.png
+
+# SCRAMBLING RECORDS
+# The column model at ff and 85 C, characterised on the extracted column at each supply, reads a
+# stored 1 and a stored 0 at 64, 256 and 1024 rows, scrambled and unscrambled. The characterisation
+# skips the transistor reference, so signoff sim prints no model row and exits non-zero; records.py
+# fails instead on any supply that left no parameter file. Four at a time: make -j4 scrambling-records.
+SCRAMBLING_SUPPLIES := 0.75 0.7 0.65 0.6 0.55 0.5 0.45
+SCRAMBLING_ROWS     := 64,256,1024
+
+.PHONY: scrambling-records
+
+build/records/model_%.txt: model/characterise.py | logic gds
+	@mkdir -p build/records
+	signoff sim signoff/sram16x16.toml model --corner fast_hot --at vdd=$* --at temp=85 -D model_reference=skip \
+	  -j 1 --out build/records/model_$* > $@ 2>&1 || true
+
+scrambling-records: $(foreach supply,$(SCRAMBLING_SUPPLIES),build/records/model_$(supply).txt)
+	$(PYTHON) model/records.py --rows $(SCRAMBLING_ROWS) -o build/records/scrambling.txt \
+	  $(foreach supply,$(SCRAMBLING_SUPPLIES),$(wildcard build/records/model_$(supply)/spec/model/*))
