@@ -1,45 +1,41 @@
 PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
 STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+CELL_CDL   := $(STDCELL)/cdl/sg13g2_stdcell.cdl
 PYTHON     ?= python3
-YOSYS      ?= yosys
 
 # Subcircuit port order (Verilog port names; buses go MSB first, then VDD VSS).
 SCRAMBLER_PORTS := CLK RST_N CE WE A D SO a_q wd rd wr Q
-# Cells with no SPICE use or no logic function.
-DONT_USE := -dont_use *fill* -dont_use *decap* -dont_use *antenna* -dont_use *sighold*
-# The wd bank shares one clock gate instead of 16 hold muxes (about 140 fewer
-# transistors); empty it to map the enables as muxes.
-CLOCKGATE := clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 2
 
-.PHONY: logic check-logic test check macro timing-records crossings
+.PHONY: flow logic test check macro timing-records crossings
 
+# FLOW
+# The scrambler through the stock OpenROAD flow. ORFS rebuilds only on its own stamps, so any
+# change to the sources starts it afresh.
+FLOW_WORK    := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/scrambler/base
+FLOW_INPUTS  := rtl/scrambler.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
+ORFS         := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+                FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(FLOW_WORK)
+
+flow: $(FLOW_RESULTS)/6_final.cdl
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(ORFS) finish > $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	tail -20 $(FLOW_WORK)/flow.log
+
+$(FLOW_RESULTS)/6_final.cdl: $(FLOW_RESULTS)/6_final.odb
+	$(ORFS) $@ > $(FLOW_WORK)/cdl.log 2>&1 || { tail -20 $(FLOW_WORK)/cdl.log; exit 1; }
+
+# ROUTED SCRAMBLER
 logic: build/scrambler.spice
 
-SYNTH_SCRIPT = read_liberty -lib $(LIBERTY); \
-  read_slang rtl/scrambler.sv; \
-  hierarchy -check -top scrambler; \
-  synth -top scrambler -flatten; \
-  $(CLOCKGATE); \
-  dfflibmap -liberty $(LIBERTY) $(DONT_USE); \
-  abc -liberty $(LIBERTY) $(DONT_USE); \
-  opt_clean -purge; \
-  tee -o build/scrambler_synth.stat stat -liberty $(LIBERTY); \
-  check -assert; \
-  write_verilog -noattr build/scrambler_synth.v
-
-build/scrambler_synth.v: rtl/scrambler.sv Makefile
-	@mkdir -p build
-	TMPDIR=/tmp $(YOSYS) -q -l build/scrambler_synth.log -p '$(SYNTH_SCRIPT)'
-
-build/scrambler.spice: build/scrambler_synth.v scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py build/scrambler_synth.v $(CELL_SPICE) \
-	  --ports "$(SCRAMBLER_PORTS)" -o $@
-
-# By-hand check of the converter on the real synthesised netlist (needs the PDK).
-check-logic: build/scrambler.spice
-	$(PYTHON) tests/test_netlist_spice.py build/scrambler.spice build/scrambler_synth.v $(CELL_SPICE)
+build/scrambler.spice: $(FLOW_RESULTS)/6_final.cdl flow/cdl_spice.py
+	$(PYTHON) flow/cdl_spice.py $< $(CELL_CDL) $(CELL_SPICE) --spef $(FLOW_RESULTS)/6_final.spef \
+	  --top scrambler --ports "$(SCRAMBLER_PORTS)" -o $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -71,7 +67,7 @@ timing-records: logic gds
 	  -o build/timing_records.txt
 
 # every test, then the whole sign-off on each configuration
-check: logic gds test
+check: flow logic gds test
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # LAYOUT
