@@ -16,24 +16,40 @@ VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
 * CLOCK, RESET AND REGISTERED INPUTS
-* Address, RD, WR and data reach the blocks through kit flip-flops on CLK, as from the scrambler.
-* Their clock comes through two buffers and the load of the scrambler's 24 clock pins, as a routed
-* clock tree would bring it, while the timer takes CLK directly.
+* Address, RD, WR and data reach the blocks through kit flip-flops and their output buffers, as in
+* the routed scrambler, while the timer takes CLK directly. The whole routed scrambler took 4.6
+* times the CPU time here, so only its clock path is copied: the root clkbuf_0_CLK and the leaves
+* clkbuf_2_0 to clkbuf_2_3 of build/scrambler.spice, all sg13g2_buf_4. Each clock net carries its
+* wire capacitance from the flow's SPEF, and the clock pins of the other 19 registers (2.77 fF in
+* the typical Liberty) and the tree's dummy load inverter are capacitors. RD and WR sit on leaf 1,
+* A0 and the data on leaf 2. These figures must follow the flow when it changes.
 VCLK clk_src 0 pulse(0 {vdd} {2*per} {tr} {tr} {per/2-tr} {per})
 VRST rst_src 0 pwl(0 0 {per} 0 {per+tr} {vdd})
 XIN_CLK clk clk_src vbench 0 sg13g2_buf_1
 XIN_RST rst_n rst_src vbench 0 sg13g2_buf_1
-XTREE1 clk_tree clk vbench 0 sg13g2_buf_2
-XTREE2 clk_ff clk_tree vbench 0 sg13g2_buf_2
-XWIRE_CLK_FF clk_ff 0 cparasitic c=30f
+XWIRE_CLK clk 0 cparasitic c=8.22f
+XTREE_ROOT clk_root clk vdd 0 sg13g2_buf_4
+XWIRE_CLK_ROOT clk_root 0 cparasitic c=10.02f
+XTREE_LEAF0 clk_leaf0 clk_root vdd 0 sg13g2_buf_4
+XWIRE_CLK_LEAF0 clk_leaf0 0 cparasitic c={8.02e-15 + 6*2.77e-15}
+XTREE_LEAF1 clk_leaf1 clk_root vdd 0 sg13g2_buf_4
+XWIRE_CLK_LEAF1 clk_leaf1 0 cparasitic c={5.45e-15 + 4*2.77e-15}
+XTREE_LEAF2 clk_leaf2 clk_root vdd 0 sg13g2_buf_4
+XWIRE_CLK_LEAF2 clk_leaf2 0 cparasitic c={5.10e-15 + 4*2.77e-15}
+XTREE_LEAF3 clk_leaf3 clk_root vdd 0 sg13g2_buf_4
+XWIRE_CLK_LEAF3 clk_leaf3 0 cparasitic c={8.53e-15 + 5*2.77e-15 + 2.87e-15}
 VWR wr_src 0 pwl(0 0 {2*per-per/2} {0*vdd} {2*per-per/2+tr} {1*vdd} {4*per-per/2} {1*vdd} {4*per-per/2+tr} {0*vdd})
-XFF_WR wr clk_ff wr_src rst_n vbench 0 sg13g2_dfrbpq_1
+XFF_WR wr_q clk_leaf1 wr_src rst_n vdd 0 sg13g2_dfrbpq_1
+XOUT_WR wr wr_q vdd 0 sg13g2_buf_1
 VRD rd_src 0 pwl(0 0 {4*per-per/2} {0*vdd} {4*per-per/2+tr} {1*vdd})
-XFF_RD rd clk_ff rd_src rst_n vbench 0 sg13g2_dfrbpq_1
+XFF_RD rd_q clk_leaf1 rd_src rst_n vdd 0 sg13g2_dfrbpq_1
+XOUT_RD rd rd_q vdd 0 sg13g2_buf_1
 VA0 a0_src 0 pwl(0 0 {3*per-per/2} {0*vdd} {3*per-per/2+tr} {1*vdd} {4*per-per/2} {1*vdd} {4*per-per/2+tr} {0*vdd} {5*per-per/2} {0*vdd} {5*per-per/2+tr} {1*vdd})
-XFF_A0 a0 clk_ff a0_src rst_n vbench 0 sg13g2_dfrbpq_1
+XFF_A0 a0_q clk_leaf2 a0_src rst_n vdd 0 sg13g2_dfrbpq_1
+XOUT_A0 a0 a0_q vdd 0 sg13g2_buf_1
 VWD wd_src 0 pwl(0 0 {3*per-per/2} {0*vdd} {3*per-per/2+tr} {1*vdd})
-XFF_WD wd clk_ff wd_src rst_n vbench 0 sg13g2_dfrbpq_1
+XFF_WD wd_q clk_leaf2 wd_src rst_n vdd 0 sg13g2_dfrbpq_1
+XOUT_WD wd wd_q vdd 0 sg13g2_buf_1
 
 
 * DECODER, TIMER, WRITE DRIVER AND COLUMN
