@@ -190,9 +190,10 @@ logic against the budgets (V1 to V5), with nothing simulated.
      - the macro's logic is the unrouted Yosys netlist with no clock tree, converted by a
        hand-written parser
      - minor
-     - open until the scrambler goes through the stock flow; column16_timing clocks its
-       flip-flops through two tree buffers meanwhile
-     - pending items flow and routed_logic
+     - the scrambler goes through the stock OpenROAD flow, and the macro simulates its routed
+       netlist with the clock tree and each net's extracted capacitance; column16_timing clocks
+       its flip-flops through copies of the routed tree's buffers and their loads
+     - the flow rows, the macro rows and start_timing_slack
    * - T8
      - the second-round table referred its case 1 to rows that were not there
      - minor
