@@ -15,7 +15,7 @@ SCRAMBLER_PORTS := CLK RST_N CE WE A D SO a_q wd rd wr Q
 # change to the sources starts it afresh.
 FLOW_WORK    := $(CURDIR)/build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/scrambler/base
-FLOW_INPUTS  := rtl/scrambler.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
+FLOW_INPUTS  := rtl/scrambler.sv $(addprefix flow/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl post_cts.tcl)
 ORFS         := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
                 FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(FLOW_WORK)
 
@@ -24,7 +24,7 @@ flow: $(FLOW_RESULTS)/6_final.cdl
 $(FLOW_RESULTS)/6_final.odb: $(FLOW_INPUTS)
 	rm -rf $(FLOW_WORK)
 	@mkdir -p $(FLOW_WORK)
-	$(ORFS) finish > $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	$(ORFS) finish > $(FLOW_WORK)/flow.log 2>&1 || { rm -f $@; tail -40 $(FLOW_WORK)/flow.log; exit 1; }
 	tail -20 $(FLOW_WORK)/flow.log
 
 $(FLOW_RESULTS)/6_final.cdl: $(FLOW_RESULTS)/6_final.odb
