@@ -19,7 +19,7 @@ counter, a sign-extended word) no longer fills a column with one value.
                v                     |  sense buffer with latch                  |
         +-------------+  AQ          |                                          |
         |  scrambler  |-----> row_decoder ==== WWL[15:0], RWL[15:0] ====>       |
-        | (Yosys, kit | WD[15:0] --> 16 x write_driver ==== WBL, WBLB ===>      |
+        | (routed kit | WD[15:0] --> 16 x write_driver ==== WBL, WBLB ===>      |
         |   cells)    |<========================== SO[15:0] ============        |
         +-------------+  RD,WR       +------------------------------------------+
             |  Q[15:0]    +--> timer: start delay, pulse flip-flop, dummy word line,
@@ -38,7 +38,7 @@ counter, a sign-extended word) no longer fills a column with one value.
 | write_driver | cells/write_driver.spice | static drivers of WBL and WBLB | schematic |
 | timer | cells/timer.spice | start delay, pulse flip-flop, dummy word line, replica, enables | schematic |
 | replica_load | cells/replica_load.spice | the replica bitline's load for 16 rows | schematic |
-| scrambler | rtl/scrambler.sv | registers, flip bit, write and read XORs; synthesised to kit cells | Yosys netlist of kit cells, unrouted |
+| scrambler | rtl/scrambler.sv, flow/ | registers, flip bit, write and read XORs; placed and routed in kit cells by the stock OpenROAD flow | routed netlist of kit cells with clock tree, and each net's extracted capacitance |
 | sram16x16 | cells/sram16x16.spice | top level | schematic around the extracted columns |
 
 The schematics carry junction areas. Wire loads that the schematic blocks drive in the macro
@@ -86,6 +86,55 @@ runs on 16 extracted columns with the rest schematic.
 
 ![column layout](doc/column_layout.png)
 
+## Flow
+
+The scrambler is the only logic in the macro. `make flow` takes rtl/scrambler.sv through the
+stock OpenROAD flow scripts for ihp-sg13g2 (flow/config.mk), read by Yosys's slang front end,
+with a 20 ns clock on CLK (flow/constraint.sdc). The flow repairs and times at two corners, the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. Inputs and outputs each get 30% of
+the period, and their minimum delays are 0, so the registers hold at the pins against the tree's
+own latency. The settings that differ from the platform's are:
+
+- routing tracks on the cells' grid (0.48 um across, 0.42 um up, Metal1 to Metal5) and a
+  global-routing layer adjustment of 0.3,
+- clusters of at most 8 clock sinks and a tree buffer every 100 um at most, because Liberty's
+  fanout limit of 8 holds on the clock net too,
+- timing repair after the tree in flow/post_cts.tcl, with the SDC read again on the propagated
+  clock and a hold margin of 0.1 ns, in place of the flow's own repair,
+- fill cells without decaps.
+
+`make logic` writes the routed database as CDL against the kit's cell CDL, without fillers, and
+flow/cdl_spice.py turns it into build/scrambler.spice. The subcircuit keeps the port order of
+cells/sram16x16.spice, each cell's pins follow the kit SPICE (today the same order as its CDL),
+and each routed net gets its total capacitance from the flow's SPEF as one kit cparasitic to
+VSS. The macro benches simulate this netlist. column16_timing copies only its clock path,
+because the whole scrambler made that deck 4.6 times slower.
+
+| Routed scrambler | Value |
+|---|---|
+| cells | 216: 23 sg13g2_dfrbpq_1, 70 logic gates, 77 port buffers, 11 fanout buffers, 28 hold delay cells, 5 sg13g2_buf_4 in the clock tree (a root and four leaves) and one dummy clock load |
+| transistors | 1,868 (the unrouted Yosys netlist had 1,128, with one clock gate for the data registers) |
+| wire capacitance | 622 fF over 255 nets |
+
+The flow placed no antenna diode and no tie cell. If it does, sg13g2_antennanp simulates with
+the kit's dantenna and dpantenna diodes, which need the diode models that signoff's header
+loads, and the tie cells are plain MOS.
+
+Run F is `make flow logic` on a clean build/ at commit e853f66, on two threads, which took 66 s
+and 78 s of CPU, then `signoff sim signoff/sram16x16.toml flow --corner typical`. The flow bench
+(flow/report.py) reads the detailed router's final report and times the routed database with its
+SPEF in OpenSTA, one corner's Liberty at a time, under a derate of 0.95 early and 1.05 late. The
+SPEF comes from OpenRCX at the platform's one RC corner, so both corners use the same wires. A
+second run of the flow gave the same netlist and parasitics.
+
+| Figure | Slow | Fast | Limit | Run |
+|---|---|---|---|---|
+| router violations | 0 | | 0 | F |
+| clock period | 20 ns | | at most 20 ns | F |
+| derate, early and late | 5% | | at least 5% | F |
+| setup slack | 7.467 ns | 7.782 ns | at least 0 | F |
+| hold slack | 0.314 ns | 0.132 ns | at least 0 | F |
+
 ## Results
 
 Every bench of signoff/sram16x16.toml runs on the 16 extracted columns (Magic, capacitance only)
@@ -106,6 +155,15 @@ where a row says schematic. No figure comes from a model yet. The runs are:
 - Run D: `make -j2 crossings`, in the note "Crossings of supply and temperature" in doc/.
 - Run E: `signoff sim signoff/sram16x16.toml column16_timing --samples 0`, the rows of
   column16_timing that take no samples, on the committed deck.
+- Run G: `signoff sim signoff/sram16x16.toml macro_checkerboard --corner typical --samples 0`
+  on the routed scrambler of run F (see Flow), at 1.2 V and 0.6 V, one run on each of two cores.
+- Run H: `signoff sim signoff/sram16x16.toml column16_timing --corner slow_cold --samples 0`,
+  and the same at sf_cold, on the deck clocked through the routed tree, at commit d81d14e, with
+  the deck before it for comparison.
+
+Runs A and B simulated the unrouted Yosys netlist of the scrambler, with two modelled clock
+buffers in column16_timing. The macro rows at the other four corners, macro_image and the
+30-sample column16_timing rows have not been run again on the routed scrambler.
 
 Where a row runs with mismatch, the worst of its samples is given. The planted decoder fault
 (the read word lines' final gates on WEN_W) was caught by access_time_typical in run A, and the
@@ -119,6 +177,7 @@ planted layout fault (the RBL via to the sense buffer left out) by LVS in run C.
 | read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V | 0 bits, t_acc 23.5 ns | 0 | extracted, A | met |
 | (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.30 / 2.82 / 15.07 / 10.30 / 9.58 ns | none | extracted, A | printed |
 | (printed) macro t_acc | macro_image, same corners | 3.29 / 2.81 / 14.96 / 10.25 / 9.52 ns | none | extracted, A | printed |
+| function_typical, read_0v6 on the routed scrambler | macro_checkerboard, typical, 1.2 V / 0.6 V | 0 / 0 bits, t_acc 3.42 / 25.13 ns | 0 | extracted, G | met |
 | access_time_typical | column64_access, typical, CLK to XOR output, later of stored 0 and 1 | 3.86 ns | at most 5 ns | extracted, A | met |
 | access_time | column64_access, worst of five corners (slow_cold) | 20.85 ns | at most 60 ns | extracted, A | met |
 | (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.86 / 3.21 / 20.85 / 14.00 / 11.64 ns | none | extracted, A | printed |
@@ -137,6 +196,7 @@ planted layout fault (the RBL via to the sense buffer left out) by LVS in run C.
 | write_window_mean, _sigma | same, ln(WWL closing over the later node crossing VDD/2) | mean 2.310 / 2.429, sigma 0.085 / 0.087 | mean at least 0.54, sigma at most 0.12 | extracted, B | met |
 | write_held | same | every sample | every sample | extracted, B | met |
 | start_timing_slack | same, two clock-tree buffers | 1.83 / 1.98 ns | at least 0 | extracted, B | met |
+| (printed) start slack without mismatch | column16_timing, slow_cold / sf_cold, routed tree against two modelled buffers | 1.79 / 1.86 ns against 2.09 / 2.13 ns | none | extracted, H | printed |
 | replica_idle_droop | column16_timing, five corners, before each edge after reset, writes and reads | at most 0.17 mV (fast_hot) | at most 10 mV | extracted, E | met |
 | replica_idle_droop_short_period | column16_timing, typical and slow_cold at 1.08 V, 20 ns period | at most 0.01 mV | at most 10 mV | extracted, E | met |
 | read_errors (column alone) | column_read, typical / slow_cold / fast_hot | 0 bits | 0 | extracted, C | met |
@@ -163,9 +223,17 @@ second from `signoff sim` of the same two benches at typical on a copy of commit
 first cut's settings.
 The macro's outputs cross VDD/2 between time points 24 ps apart, so the move is within one step.
 
-A full macro run (36 periods) takes 48,744 to 60,059 Newton iterations, 21 to 26 minutes of one
-core with eight runs at once on 8 cores (run A; macro_checkerboard and macro_image print
-iterations and cpu_s). That is over the budget of 10 minutes. The item macro_cpu on
+The routed scrambler has 1,868 transistors against 1,128 in the Yosys netlist, and its port
+buffers add two buffer delays between SO and Q. On it the macro at typical took 65,972 Newton
+iterations and 2,255 s of one core, against 48,744 to 60,059 iterations and 1,366 to 1,764 s in
+CI on the Yosys netlist, and t_acc rose from 3.30 to 3.42 ns (run G). In column16_timing the
+whole routed scrambler took 292 s of CPU for slow_cold at 0.75 V and 1.08 V, against 64 s for
+the deck with two modelled buffers and 70 s for the copied tree that the deck now holds. It gave
+a start slack of 1.69 ns at slow_cold, 0.1 ns below the copied tree.
+
+A full macro run (36 periods) on the Yosys netlist takes 48,744 to 60,059 Newton iterations, 21
+to 26 minutes of one core with eight runs at once on 8 cores (run A; macro_checkerboard and
+macro_image print iterations and cpu_s). That is over the budget of 10 minutes. The item macro_cpu on
 signoff/pending carries it, and the design failure notes ("Macro run over its CPU budget") give
 the four attempts. Run A took 58:45 on 8 cores and 21,834 s of CPU (364 core-minutes), of which
 the eleven full macro runs took 260.
@@ -181,8 +249,8 @@ on 8 cores and 200 core-minutes. The item ci_time stays on signoff/pending.
 ## Sign-off and tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, Yosys (with read_slang), Magic, Netgen, KLayout's Python module and the IHP SG13G2 PDK
-under $PDK_ROOT. signoff runs every bench at the corners of signoff/sram16x16.limits.toml and holds
+ngspice, Yosys (with read_slang), OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, KLayout,
+Magic, Netgen, KLayout's Python module and the IHP SG13G2 PDK under $PDK_ROOT. signoff runs every bench at the corners of signoff/sram16x16.limits.toml and holds
 each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not
 met yet, with its reason, and every part of the specification not built yet.
@@ -190,7 +258,9 @@ met yet, with its reason, and every part of the specification not built yet.
 | Command | What it does |
 |---|---|
 | `make check` | the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
-| `make macro` | synthesises the scrambler and runs macro_checkerboard at typical |
+| `make flow` | the scrambler through the stock OpenROAD flow, into build/flow (about a minute) |
+| `make logic` | the routed scrambler as build/scrambler.spice, after `make flow` |
+| `make macro` | builds the routed scrambler and runs macro_checkerboard at typical |
 | `make gds` | builds build/gds/column.gds from layout/column.py |
 | `make layout-png` | draws doc/column_layout.png from the GDS |
 | `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (4,000 s on 8 cores with TIMING_JOBS=6, not in CI) |
