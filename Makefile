@@ -134,7 +134,7 @@ build/crossings/%.txt: $(CROSSING_INPUTS) | logic gds
 
 # DATASHEET
 # Curves of the datasheet from datasheet/records.toml, which judges nothing and is not part of CI.
-# standby: 4 runs of one core, about 5 minutes; access: 15 runs, about 14 core-minutes.
+# standby: 4 runs of one core, about 5 minutes; access: 15 runs, about 14 core-minutes; read: 1 minute.
 .PHONY: datasheet-runs datasheet-plots
 
 build/datasheet/sram16x16_split.spice: cells/sram16x16.spice datasheet/split_supplies.py
@@ -148,10 +148,14 @@ datasheet-runs: logic gds build/datasheet/sram16x16_split.spice
 	  -j 2 --out build/datasheet/standby > build/datasheet/standby.txt 2>&1
 	signoff sim datasheet/records.toml column64_access --corner typical --at vdd=0.75,0.9,1.08,1.2,1.32 \
 	  --at temp=0,27,85 -j 2 --out build/datasheet/access > build/datasheet/access.txt 2>&1 || true
+	signoff sim datasheet/records.toml column64_access --corner typical -j 1 --out build/datasheet/read \
+	  > build/datasheet/read.txt 2>&1
 
 datasheet-plots:
 	$(PYTHON) datasheet/plots.py standby build/datasheet/standby doc/standby_vs_temperature.png
 	$(PYTHON) datasheet/plots.py access build/datasheet/access doc/access_vs_supply.png
+	$(PYTHON) datasheet/plots.py read build/datasheet/read/spec/column64_access/typical doc/read_waveforms.png
+	$(PYTHON) datasheet/plots.py vmin build/records/scrambling_vmin.txt doc/vmin_against_rows.png
 
 # SCRAMBLING RECORDS
 # The column model at ff and 85 C, characterised on the extracted column at each supply, reads a

@@ -162,6 +162,7 @@ set so_zero = $&so_zero
 set q_zero = $&q_zero
 set q_zero_end = $&q_zero_end
 set float_start = $&float_start
+wrdata read_zero.txt v(clk) v(rwl1) v(rbl) v(so) v(q)
 
 * STORED 1 UNDER 63 ZEROS
 alterparam other=0
@@ -180,6 +181,7 @@ meas tran q_one_end find v(q) at=$&t_settled
 meas tran float_end when v(pch_b)=$&vhalf fall=3
 meas tran t_high when v(rbl)=$&vhigh fall=1 td=$float_start
 meas tran t_low when v(rbl)=$&vtest fall=1 td=$float_start to=$&float_end
+wrdata read_one.txt v(clk) v(rwl1) v(rbl) v(so) v(q)
 
 * RESULTS
 let read_errors = ($rwl_zero lt t_timed) + ($so_zero lt t_timed) + ($q_zero lt t_timed) + ($q_zero_end gt vlow)

@@ -125,9 +125,15 @@ def read_table(path, columns):
     return data[:, 0], data[:, 1::2]
 
 
+def rising_crossings(time, signal, level):
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
 def plot_read(run, png):
+    """The timed read of column64_access, on the clock's second rising edge."""
     signals = ("CLK", "RWL1", "RBL", "SO", "Q")
-    figure, rows = None, None
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -135,13 +141,17 @@ def plot_read(run, png):
     for axes, (name, title) in zip(rows, (("read_zero.txt", "stored 0 under 63 ones"),
                                           ("read_one.txt", "stored 1 under 63 zeros"))):
         time, values = read_table(os.path.join(run, name), len(signals))
-        start = time[np.argmax(values[:, 0] > 0.5 * values[:, 0].max())]
+        edges = rising_crossings(time, values[:, 0], 0.5 * values[:, 0].max())
+        if len(edges) < 3:
+            raise RunError(f"{name} has {len(edges)} rising clock edges, 3 expected")
+        period = edges[2] - edges[1]
+        shown = (time > edges[1] - 0.05 * period) & (time < edges[1] + 0.4 * period)
         for index, signal in enumerate(signals):
-            axes.plot(1e9 * (time - start), values[:, index], linewidth=1, label=signal)
+            axes.plot(1e9 * (time[shown] - edges[1]), values[shown, index], linewidth=1, label=signal)
         axes.set_title(title, fontsize=9)
         axes.set_ylabel("V")
         axes.grid(True, linewidth=0.4, alpha=0.6)
-    rows[0].legend(fontsize=7, ncol=5, loc="lower right")
+    rows[0].legend(fontsize=7, ncol=5, loc="center right")
     rows[-1].set_xlabel("time from CLK rising (ns)")
     save(figure, png)
 
