@@ -215,8 +215,8 @@ in Icarus Verilog 13.0. The timer and row decoder are a behavioural stand-in in 
 addressed word line rises 2 ns after CLK and stays high for 1.5 ns. For a read, SAE and PCH_B are
 high during the pulse, SAE falls at its end and PCH_B 0.2 ns later. While RST_N is low, SAE is
 held high and PCH_B low, so the latches follow a precharged RBL. The columns read
-tests/cases/column_typical.txt, a hand-set typical parameter file that stands in until the
-characterised one replaces it. The clock period is 20 ns, the seed is fixed, and the run stops with
+tests/cases/column_typical.txt, the parameter file that the model bench wrote at typical from the
+extracted column, copied into the tests so that the logic bench needs no transistor run. The clock period is 20 ns, the seed is fixed, and the run stops with
 an error after 4,000 cycles.
 
 The testbench checks the following:
