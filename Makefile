@@ -162,8 +162,9 @@ datasheet-plots:
 # stored 1 and a stored 0 at 64, 256 and 1024 rows, scrambled and unscrambled. The characterisation
 # skips the transistor reference, so signoff sim prints no model row and exits non-zero; records.py
 # fails instead on any supply that left no parameter file. Four at a time: make -j4 scrambling-records.
-SCRAMBLING_SUPPLIES := 0.75 0.7 0.65 0.6 0.55 0.5 0.45
+SCRAMBLING_SUPPLIES := 0.75 0.7 0.65 0.6 0.55 0.525 0.5 0.475 0.45 0.425
 SCRAMBLING_ROWS     := 64,256,1024
+RECORD_JOBS         ?= 2
 
 .PHONY: scrambling-records
 
@@ -173,5 +174,5 @@ build/records/model_%.txt: model/characterise.py | logic gds
 	  -j 1 --out build/records/model_$* > $@ 2>&1 || true
 
 scrambling-records: $(foreach supply,$(SCRAMBLING_SUPPLIES),build/records/model_$(supply).txt)
-	$(PYTHON) model/records.py --rows $(SCRAMBLING_ROWS) -o build/records/scrambling.txt \
+	$(PYTHON) model/records.py --rows $(SCRAMBLING_ROWS) -j $(RECORD_JOBS) -o build/records/scrambling.txt \
 	  $(foreach supply,$(SCRAMBLING_SUPPLIES),$(wildcard build/records/model_$(supply)/spec/model/*))

@@ -226,14 +226,17 @@ logic against the budgets (V1 to V5), with nothing simulated.
    * - V3
      - a model fault planted in cells/column.spice no longer changes what is simulated
      - serious
-     - the fault goes into cells/timer.spice with the model
-     - pending item fault_model
+     - the fault is planted in cells/timer.spice: its precharge driver takes the sizes of a
+       start-delay stage, so PCH_B reaches 50% 0.73 ns after RWL 50% at typical and fights the
+       read; the model's RWL-to-SO error goes from 9.0% to 25.4% (doc/model.rst)
+     - fault precharge_driver_from_delay_stage, caught by model_rwl_so_agreement
    * - V4
      - the model copies most of the access path, so a wrong I_read passes model_agreement
      - serious
-     - a project row on the model's RWL-to-SO part comes with the model; column64_access already
-       prints t_rwl_so_ns
-     - pending item column_model
+     - the project row model_rwl_so_agreement holds the part that the model computes, RWL 50% to
+       SO 50%, within 15% of the extracted column at typical (9.0%, against 2.8% for the whole
+       access); two stretch rows print both errors at every corner (7.1% to 9.2% and 2.5% to 3.8%)
+     - rows model_agreement and model_rwl_so_agreement
    * - V5
      - the unscrambled margin may not fail anywhere within 64 to 1024 rows at 0.75 V
      - serious

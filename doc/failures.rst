@@ -216,3 +216,63 @@ nor the idle stretch is the lever. The whole sign-off of sram16x16 in that run t
 cores and 21,834 s of CPU (364 core-minutes), against 45 minutes and 200 core-minutes. CI on a
 clean clone of commit 09a6837 took 65:03 and 411 core-minutes, and is on signoff/pending as
 ci_time.
+
+The routed scrambler made every macro run dearer. It has 1,868 transistors against 1,128 in the
+unrouted netlist, with 77 port buffers, 28 hold delay cells and a five-buffer clock tree, and
+macro_checkerboard at typical took 65,972 iterations and 2,255 s of one core on it, beside other
+jobs, against 51,834 iterations and 1,356 s in run A. We rebuilt it once with the flow's port
+buffers left out (DONT_BUFFER_PORTS): hold repair then put 56 delay cells on the shorter input
+paths, and the netlist still had 1,788 transistors, so that was not taken. Run I gives the cost of
+every macro run on the routed netlist.
+
+Model read closed before SO switched
+------------------------------------
+
+*Failed:* the first model bench (model/access_tb.sv) closed each read a fixed time after RWL.
+At slow_cold the model's SO events were still pending when SAE fell, so no RWL-to-SO time was
+printed and the bench failed.
+
+*Cause:* at 0.75 V and ss the sense buffer takes 4.05 ns from the trip point to SO, which the
+fixed hold did not cover.
+
+*Fix:* a read of a stored 0 now waits for RBL to cross the trip point, and every read then holds
+for both buffer delays before SAE falls. The model itself did not change.
+
+Late-precharge fault that did not release late
+----------------------------------------------
+
+*Failed:* the first planted fault for the model gave the timer's precharge gate the late copy of
+READ_B on both inputs. The reference's RWL to SO moved from 1.1969 to 1.1967 ns at typical, so no
+row could catch it.
+
+*Cause:* the late copy is only four small inverters behind READ_B, so PCH_B still rose before RWL
+reached 50%.
+
+*Fix:* the fault now gives the precharge driver the sizes of a start-delay stage (minimum width,
+0.7 um channels). PCH_B then reaches 50% 0.73 ns after RWL at typical, RWL to SO grows to 1.460 ns,
+and the model's RWL-to-SO error goes from 9.0% to 25.4%, which model_rwl_so_agreement catches.
+A driver at full width with long channels moved SO by only 0.07 ns and was not taken.
+
+Characterisation below 0.45 V at ff and 85 C
+--------------------------------------------
+
+*Failed:* for the scrambling records the model bench characterised the column at ff, 85 C and
+supplies down to 0.3 V. At 0.4 V and below its path deck stopped with "no rise through 0.2 after
+160 ns", so no read window was measured.
+
+*Cause:* the path deck runs at the 100 ns period of every supply below 1.08 V. At 0.45 V the
+start delay alone is 19 ns and the 64-row window 59 ns, and at 0.4 V the timer's read no longer
+completes within the period.
+
+*Fix:* none in the circuit, since 0.4 V lies far below the macro's range. The records stop at
+0.425 V, the lowest supply that characterises, and the datasheet says so.
+
+Column model's parameter file not passed on in Icarus
+-----------------------------------------------------
+
+*Failed:* the model benches could not hand the parameter file's name to model/column.sv:
+Icarus Verilog 13.0 stops with "Unable to bind variable" when a ``string`` parameter is passed to
+another module's ``string`` parameter.
+
+*Fix:* the parameter is untyped in model/column.sv and in the margin bench, which Icarus passes
+on. The logic bench takes the name as a macro.

@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -8,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=?\s*(\S+)\s*$")
 MODES = ("scrambled", "unscrambled")
 VALUES = (1, 0)
+MARGIN_MV = 100     # the specification's read margin for either stored value
 
 
 class RecordError(Exception):
@@ -66,8 +68,8 @@ def scaled_window(window_64, parameters, rows):
 
 # MODEL RUNS
 
-def run_margins(parameter_file, rows, window_ns, folder):
-    binary = os.path.join(folder, f"margin_{rows}")
+def run_margins(parameter_file, rows, window_ns, folder, name=None):
+    binary = os.path.join(folder, name or f"margin_{rows}")
     compile_command = ["iverilog", "-g2012", "-o", binary, f"-Pmargin_tb.ROWS={rows}",
                        f'-Pmargin_tb.PARAMETERS="{parameter_file}"', f"-Pmargin_tb.WINDOW_NS={window_ns:.6f}",
                        os.path.join(ROOT, "model", "margin_tb.sv"), os.path.join(ROOT, "model", "column.sv")]
@@ -89,15 +91,15 @@ def run_margins(parameter_file, rows, window_ns, folder):
 
 # VMIN
 
-def vmin(points):
-    """Lowest supply from which every supply above it in the sweep reads both values with a positive margin.
+def vmin(points, margin=MARGIN_MV):
+    """Lowest supply from which every supply above it in the sweep reads both values with the margin.
 
     points maps supply to (margin of a stored 1, margin of a stored 0). None where even the highest fails.
     """
     found = None
     for supply in sorted(points, reverse=True):
         one, zero = points[supply]
-        if one > 0 and zero > 0:
+        if one >= margin and zero >= margin:
             found = supply
         else:
             break
@@ -111,6 +113,7 @@ def main(argv=None):
                         help="signoff run folders of the model bench, one for each supply, each with "
                              "column_parameters.txt and window.txt")
     parser.add_argument("--rows", default="64,256,1024")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="model runs at once")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     rows_list = [int(rows) for rows in args.rows.split(",")]
@@ -118,7 +121,7 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
 
     try:
-        table = []
+        runs = []
         for run in args.characterised:
             parameter_file = os.path.abspath(os.path.join(run, "column_parameters.txt"))
             parameters = read_parameters(parameter_file)
@@ -128,9 +131,13 @@ def main(argv=None):
             with open(window_file) as handle:
                 window_64 = number(read_figures(handle.read(), window_file), "window_ns", window_file)
             for rows in rows_list:
-                window = scaled_window(window_64, parameters, rows)
-                margins = run_margins(parameter_file, rows, window, folder)
-                table.append((parameters["vdd"], rows, window, margins))
+                runs.append((parameters["vdd"], rows, scaled_window(window_64, parameters, rows), parameter_file))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = [pool.submit(run_margins, parameter_file, rows, window, folder,
+                                   f"margin_{rows}_{supply:.3f}")
+                       for supply, rows, window, parameter_file in runs]
+            table = [(supply, rows, window, future.result())
+                     for (supply, rows, window, _), future in zip(runs, futures)]
     except RecordError as error:
         print(f"records.py: {error}", file=sys.stderr)
         return 1
@@ -141,7 +148,7 @@ def main(argv=None):
             for value in VALUES:
                 lines.append(f"{supply:.3f} {rows} {window:.3f} {mode} {value} "
                              f"{margins[(mode, value)]:.2f} {margins[(mode, value, 'rbl')]:.5f}")
-    lines.append("# rows mode vmin_v")
+    lines.append(f"# rows mode vmin_v, the lowest supply from which both margins are at least {MARGIN_MV} mV")
     vmin_lines = []
     for rows in rows_list:
         for mode in MODES:

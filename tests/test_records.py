@@ -30,24 +30,31 @@ def write(tmp_path, text, name="column_parameters.txt"):
 # VMIN
 
 def test_vmin_is_the_last_supply_of_the_passing_run_from_the_top():
-    points = {0.75: (300, 200), 0.7: (200, 150), 0.65: (50, 20), 0.6: (-10, 5), 0.55: (20, 10)}
+    points = {0.75: (300, 200), 0.7: (200, 150), 0.65: (100, 120), 0.6: (99, 150), 0.55: (200, 150)}
     assert records.vmin(points) == 0.65
 
 
-@pytest.mark.parametrize("failing", [(-1, 100), (100, -1)])
-def test_either_value_failing_ends_the_run(failing):
-    points = {0.75: (300, 200), 0.7: failing, 0.65: (50, 20)}
+@pytest.mark.parametrize("failing", [(99, 300), (300, 99)])
+def test_either_value_short_of_the_margin_ends_the_run(failing):
+    points = {0.75: (300, 200), 0.7: failing, 0.65: (150, 120)}
     assert records.vmin(points) == 0.75
 
 
 def test_vmin_in_either_order_of_entry():
-    points = {0.6: (10, 10), 0.75: (300, 200), 0.7: (200, 150)}
+    points = {0.6: (110, 110), 0.75: (300, 200), 0.7: (200, 150)}
     assert records.vmin(points) == 0.6
     assert records.vmin(dict(reversed(list(points.items())))) == 0.6
 
 
+def test_vmin_at_another_margin():
+    points = {0.75: (300, 200), 0.7: (60, 150), 0.65: (20, 120)}
+    assert records.vmin(points) == 0.75
+    assert records.vmin(points, margin=50) == 0.7
+    assert records.vmin(points, margin=0) == 0.65
+
+
 def test_no_vmin_when_the_highest_supply_fails():
-    assert records.vmin({0.75: (-5, 100), 0.7: (50, 50)}) is None
+    assert records.vmin({0.75: (-5, 100), 0.7: (150, 150)}) is None
 
 
 # PARAMETERS AND WINDOW
