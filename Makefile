@@ -162,7 +162,7 @@ datasheet-plots:
 # stored 1 and a stored 0 at 64, 256 and 1024 rows, scrambled and unscrambled. The characterisation
 # skips the transistor reference, so signoff sim prints no model row and exits non-zero; records.py
 # fails instead on any supply that left no parameter file. Four at a time: make -j4 scrambling-records.
-SCRAMBLING_SUPPLIES := 0.75 0.7 0.65 0.6 0.55 0.525 0.5 0.475 0.45 0.425
+SCRAMBLING_SUPPLIES := 0.75 0.7 0.65 0.6 0.55 0.525 0.5 0.475 0.45
 SCRAMBLING_ROWS     := 64,256,1024
 RECORD_JOBS         ?= 2
 

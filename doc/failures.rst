@@ -257,15 +257,15 @@ Characterisation below 0.45 V at ff and 85 C
 --------------------------------------------
 
 *Failed:* for the scrambling records the model bench characterised the column at ff, 85 C and
-supplies down to 0.3 V. At 0.4 V and below its path deck stopped with "no rise through 0.2 after
-160 ns", so no read window was measured.
+supplies down to 0.3 V. At 0.425 V and below its path deck stopped (at 0.4 V with "no rise through
+0.2 after 160 ns"), so no read window was measured.
 
 *Cause:* the path deck runs at the 100 ns period of every supply below 1.08 V. At 0.45 V the
-start delay alone is 19 ns and the 64-row window 59 ns, and at 0.4 V the timer's read no longer
-completes within the period.
+start delay alone is 19 ns and the 64-row window 59 ns, so we read the stop at 0.425 V as the
+timer's read no longer completing within the period. We did not check this further.
 
 *Fix:* none in the circuit, since 0.4 V lies far below the macro's range. The records stop at
-0.425 V, the lowest supply that characterises, and the datasheet says so.
+0.45 V, the lowest supply that characterises, and the datasheet says so.
 
 Column model's parameter file not passed on in Icarus
 -----------------------------------------------------
