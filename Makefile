@@ -166,7 +166,7 @@ SCRAMBLING_SUPPLIES := 0.75 0.7 0.65 0.6 0.55 0.525 0.5 0.475 0.45
 SCRAMBLING_ROWS     := 64,256,1024
 RECORD_JOBS         ?= 2
 
-.PHONY: scrambling-records
+.PHONY: scrambling-records scrambling-check
 
 build/records/model_%.txt: model/characterise.py | logic gds
 	@mkdir -p build/records
@@ -176,3 +176,18 @@ build/records/model_%.txt: model/characterise.py | logic gds
 scrambling-records: $(foreach supply,$(SCRAMBLING_SUPPLIES),build/records/model_$(supply).txt)
 	$(PYTHON) model/records.py --rows $(SCRAMBLING_ROWS) -j $(RECORD_JOBS) -o build/records/scrambling.txt \
 	  $(foreach supply,$(SCRAMBLING_SUPPLIES),$(wildcard build/records/model_$(supply)/spec/model/*))
+
+# One transistor run of the bitline where the records put the largest gain, 1024 rows at 0.45 V,
+# ff, 85 C, over the window that the records scale for 1024 rows (about 2 minutes of one core).
+CHECK_ROWS   ?= 1024
+CHECK_VDD    ?= 0.45
+CHECK_WINDOW ?= 887.572n
+
+build/records/margin_check_%.sp: model/check_deck.py
+	@mkdir -p build/records
+	$(PYTHON) model/check_deck.py $* -o $@
+
+scrambling-check: build/records/margin_check_$(CHECK_ROWS).sp | logic gds
+	signoff sim datasheet/records.toml margin_check -D rows=$(CHECK_ROWS) --corner fast_hot --at vdd=$(CHECK_VDD) \
+	  --at temp=85 --at window=$(CHECK_WINDOW) -j 1 --out build/records/check_$(CHECK_ROWS) > build/records/check.txt 2>&1
+	cat build/records/check.txt
