@@ -155,7 +155,7 @@ datasheet-plots:
 	$(PYTHON) datasheet/plots.py standby build/datasheet/standby doc/standby_vs_temperature.png
 	$(PYTHON) datasheet/plots.py access build/datasheet/access doc/access_vs_supply.png
 	$(PYTHON) datasheet/plots.py read build/datasheet/read/spec/column64_access/typical doc/read_waveforms.png
-	$(PYTHON) datasheet/plots.py vmin build/records/scrambling_vmin.txt doc/vmin_against_rows.png
+	$(PYTHON) datasheet/plots.py vmin build/records/scrambling.txt doc/vmin_against_rows.png
 
 # SCRAMBLING RECORDS
 # The column model at ff and 85 C, characterised on the extracted column at each supply, reads a

@@ -157,37 +157,70 @@ def plot_read(run, png):
 
 
 # VMIN AGAINST ROWS
-def plot_vmin(table, png):
+def read_records(table):
+    """Margins and Vmin of model/records.py's output."""
     if not os.path.isfile(table):
         raise RunError(f"{table} is missing")
-    rows = {}
+    margins, vmins, floor = {}, {}, None
     with open(table) as handle:
         for line in handle:
             words = line.split()
             if not words or words[0].startswith("#"):
                 continue
-            if len(words) != 3:
+            if len(words) == 7:
+                supply, rows, mode, stored, margin = float(words[0]), int(words[1]), words[3], int(words[4]), float(words[5])
+                margins.setdefault((rows, mode, stored), []).append((supply, margin))
+                floor = supply if floor is None else min(floor, supply)
+            elif len(words) == 3:
+                vmins[(int(words[0]), words[1])] = None if words[2] == "none" else float(words[2])
+            else:
                 raise RunError(f"{table}: unreadable line '{line.strip()}'")
-            rows.setdefault(words[1], []).append((int(words[0]), float(words[2])))
-    if set(rows) != {"scrambled", "unscrambled"}:
-        raise RunError(f"{table} must hold scrambled and unscrambled rows")
-    figure, axes = figure_axes()
-    for label, values in sorted(rows.items()):
-        values.sort()
-        axes.plot([count for count, _ in values], [vmin for _, vmin in values], marker="o", markersize=3,
-                  label=label)
-    axes.set_xscale("log", base=2)
-    axes.set_xlabel("rows on the read bitline")
-    axes.set_ylabel("Vmin (V)")
-    axes.set_title("model, ff, 85 C", fontsize=9)
-    axes.legend(fontsize=8)
+    modes = {mode for _, mode, _ in margins}
+    if modes != {"scrambled", "unscrambled"} or not vmins:
+        raise RunError(f"{table} must hold margins and Vmin of scrambled and unscrambled columns")
+    return margins, vmins, floor
+
+
+def plot_vmin(table, png, margin_mv=100):
+    margins, vmins, floor = read_records(table)
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.2, 3.0), dpi=100)
+    counts = sorted({rows for rows, _, _ in margins})
+    colours = dict(zip(counts, ("tab:blue", "tab:orange", "tab:green", "tab:red")))
+    for rows in counts:
+        for mode, style in (("scrambled", "-"), ("unscrambled", "--")):
+            points = sorted(margins[(rows, mode, 1)])
+            left.plot([supply for supply, _ in points], [margin for _, margin in points], style,
+                      color=colours[rows], marker="o", markersize=2.5,
+                      label=f"{rows} rows" if mode == "scrambled" else None)
+    left.axhline(margin_mv, color="black", linewidth=0.8)
+    left.set_xlabel("VDD (V)")
+    left.set_ylabel("stored-1 margin (mV)")
+    left.set_title("solid scrambled, dashed unscrambled", fontsize=8)
+    left.legend(fontsize=7)
+    left.grid(True, linewidth=0.4, alpha=0.6)
+    for mode, marker in (("scrambled", "o"), ("unscrambled", "s")):
+        found = [(rows, vmins[(rows, mode)]) for rows in counts if vmins.get((rows, mode)) is not None]
+        right.plot([rows for rows, _ in found], [vmin for _, vmin in found], marker=marker, markersize=4, label=mode)
+    right.axhline(floor, color="grey", linewidth=0.8, linestyle=":")
+    right.set_xscale("log", base=2)
+    right.set_xticks(counts)
+    right.set_xticklabels([str(rows) for rows in counts])
+    right.set_xlabel("rows on the read bitline")
+    right.set_ylabel(f"Vmin at {margin_mv} mV margin (V)")
+    right.set_title(f"dotted: lowest supply run, {floor:g} V", fontsize=8)
+    right.legend(fontsize=7)
+    right.grid(True, linewidth=0.4, alpha=0.6)
+    figure.suptitle("column model, ff, 85 C, window scaled with the rows", fontsize=9)
     save(figure, png)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("plot", choices=["access", "standby", "read", "vmin"])
-    parser.add_argument("source", help="a signoff --out folder, a run folder (read) or a Vmin table (vmin)")
+    parser.add_argument("source", help="a signoff --out folder, a run folder (read) or model/records.py's table (vmin)")
     parser.add_argument("png")
     args = parser.parse_args()
     plot = {"access": plot_access, "standby": plot_standby, "read": plot_read, "vmin": plot_vmin}[args.plot]

@@ -158,8 +158,6 @@ def main(argv=None):
             vmin_lines.append(f"{rows} {mode} {'none' if found is None else f'{found:.3f}'}")
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines + vmin_lines) + "\n")
-    with open(os.path.splitext(args.output)[0] + "_vmin.txt", "w") as handle:
-        handle.write("\n".join(line for line in vmin_lines if not line.endswith("none")) + "\n")
     print("\n".join(lines + vmin_lines))
     return 0
 

@@ -83,3 +83,39 @@ def test_run_without_supply_fails(tmp_path):
 def test_no_runs_fails(tmp_path):
     with pytest.raises(plots.RunError, match="no runs"):
         plots.read_points(str(tmp_path), "standby_split", ["idd_na"])
+
+
+# RECORDS
+
+RECORDS = """# vdd rows window_ns mode stored margin_mv rbl_v
+0.450 1024 887.572 scrambled 1 80.02 0.24070
+0.450 1024 887.572 unscrambled 1 7.04 0.16772
+0.500 1024 549.259 scrambled 1 175.97 0.35834
+0.500 1024 549.259 unscrambled 1 119.56 0.30193
+# rows mode vmin_v
+1024 scrambled 0.500
+1024 unscrambled none
+"""
+
+
+def test_records_are_read(tmp_path):
+    path = tmp_path / "scrambling.txt"
+    path.write_text(RECORDS)
+    margins, vmins, floor = plots.read_records(str(path))
+    assert margins[(1024, "unscrambled", 1)] == [(0.45, 7.04), (0.5, 119.56)]
+    assert vmins == {(1024, "scrambled"): 0.5, (1024, "unscrambled"): None}
+    assert floor == 0.45
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "scrambling.txt"
+    path.write_text(RECORDS.replace("0.450 1024 887.572 scrambled 1 80.02 0.24070", "0.450 1024 scrambled 1"))
+    with pytest.raises(plots.RunError, match="unreadable"):
+        plots.read_records(str(path))
+
+
+def test_records_without_unscrambled_fail(tmp_path):
+    path = tmp_path / "scrambling.txt"
+    path.write_text("\n".join(line for line in RECORDS.splitlines() if "unscrambled" not in line))
+    with pytest.raises(plots.RunError, match="scrambled and unscrambled"):
+        plots.read_records(str(path))
