@@ -204,9 +204,13 @@ logic against the budgets (V1 to V5), with nothing simulated.
      - at 64 rows, ff, 0.75 V and 85 C the scrambled and unscrambled margins differ by under
        15 mV, so the technique's gain does not show
      - finding
-     - open until the column model gives margin against rows and window, scrambled against
-       unscrambled
-     - pending item column_model
+     - the column model gives the stored-1 margin against supply (0.75 V to 0.45 V) at 64, 256
+       and 1024 rows, scrambled against the unscrambled worst case, in a window scaled with the
+       rows; the gain is 1.4 mV at 64 rows and 0.75 V, 73 mV at 1024 rows and 0.45 V, where a
+       transistor run gave 76.7 mV against 2.6 mV; the datasheet says that the macro's own
+       columns gain nothing
+     - ``make scrambling-records`` and ``make scrambling-check``, datasheet section "Where
+       scrambling pays"
    * - V1
      - the fastest measured setting still gives about 14.5 min a macro run, and 11 of them fill
        the CI budget
@@ -228,7 +232,8 @@ logic against the budgets (V1 to V5), with nothing simulated.
      - serious
      - the fault is planted in cells/timer.spice: its precharge driver takes the sizes of a
        start-delay stage, so PCH_B reaches 50% 0.73 ns after RWL 50% at typical and fights the
-       read; the model's RWL-to-SO error goes from 9.0% to 25.4% (doc/model.rst)
+       read; the model's RWL-to-SO error goes from 9.0% to 25.4% (note "Column model", section
+       "Planted fault")
      - fault precharge_driver_from_delay_stage, caught by model_rwl_so_agreement
    * - V4
      - the model copies most of the access path, so a wrong I_read passes model_agreement
@@ -240,5 +245,7 @@ logic against the budgets (V1 to V5), with nothing simulated.
    * - V5
      - the unscrambled margin may not fail anywhere within 64 to 1024 rows at 0.75 V
      - serious
-     - Vmin against rows from the model, scrambled against unscrambled, as found
-     - pending item column_model
+     - as found: at 0.75 V nothing fails up to 1024 rows; Vmin at a 100 mV margin is 0.45 V or
+       lower at 64 and 256 rows either way, and 0.475 V scrambled against 0.500 V unscrambled at
+       1024 rows
+     - as T9

@@ -200,6 +200,22 @@ def run_ngspice(deck, name, folder):
     return text
 
 
+def control(analysis, output):
+    """The control block of a characterisation deck: one analysis, its table, then quit."""
+    return f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{analysis}
+wrdata {output}
+quit
+.endc
+.end
+"""
+
+
 def deck_start(title, setup):
     return f"* {title}\n.include {setup.header}\n.include {setup.netlist}\n"
 
@@ -239,18 +255,9 @@ def measure_currents(setup):
         deck += column_line(f"XCOL_{name}", wbl, wblb, on, rwl, "vdd", "vdd", f"rbl_{name}", f"so_{name}")
     deck += "VAM_port_one bl rbl_port_one 0\nXPORT_ONE 0 rbl_port_one 0 0 read_port\n"
     deck += "VAM_port_zero bl rbl_port_zero 0\nXPORT_ZERO 0 rbl_port_zero vdd 0 read_port\n"
-    deck += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-dc VBL 0 {vdd} {vdd / TABLE_STEPS}
-wrdata currents.txt i(vam_idle_zero) i(vam_idle_one) i(vam_read_zero) i(vam_read_one) i(vam_port_one) i(vam_port_zero) v(so_idle_one)
-quit
-.endc
-.end
-"""
+    deck += control(f"dc VBL 0 {vdd} {vdd / TABLE_STEPS}",
+                    "currents.txt i(vam_idle_zero) i(vam_idle_one) i(vam_read_zero) i(vam_read_one) "
+                    "i(vam_port_one) i(vam_port_zero) v(so_idle_one)")
     run_ngspice(deck, "currents", setup.folder)
 
     sweep = read_table(setup.folder / "currents.txt")
@@ -269,18 +276,7 @@ def measure_trip(setup, low, high):
     deck = deck_start("sense buffer trip point of the extracted column", setup)
     deck += "VDD vdd 0 {vdd}\nVBL rbl 0 0\n"
     deck += column_line("XCOL", "vdd", "0", ["vdd"] * ROWS, ["0"] * ROWS, "vdd", "vdd", "rbl", "so")
-    deck += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-dc VBL {low} {high} {TRIP_STEP_V}
-wrdata trip.txt v(so)
-quit
-.endc
-.end
-"""
+    deck += control(f"dc VBL {low} {high} {TRIP_STEP_V}", "trip.txt v(so)")
     run_ngspice(deck, "trip", setup.folder)
     trip = read_table(setup.folder / "trip.txt")
     return crossing(column(trip, "v-sweep", "trip.txt"), column(trip, "v(so)", "trip.txt"), setup.vdd / 2, "rise")
@@ -307,18 +303,7 @@ def measure_capacitance(setup, v_trip):
     deck += f"ISINK16 rbl16 0 pwl(0 0 {start} 0 {start + 20e-12} {current})\n"
     deck += f"ISINK64 rbl64 0 pwl(0 0 {start} 0 {start + 20e-12} {current})\n"
     deck += ".ic v(rbl16)={vdd} v(rbl64)={vdd}\n"
-    deck += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-tran 1p {stop} 0 10p
-wrdata capacitance.txt v(rbl16) v(rbl64)
-quit
-.endc
-.end
-"""
+    deck += control(f"tran 1p {stop} 0 10p", "capacitance.txt v(rbl16) v(rbl64)")
     run_ngspice(deck, "capacitance", setup.folder)
     wave = read_table(setup.folder / "capacitance.txt")
     time = column(wave, "time", "capacitance.txt")
@@ -365,18 +350,7 @@ def measure_buffer(setup, v_trip, slope):
     deck += f"VSAE sae_source 0 pwl(0 {{vdd}} {t_close} {{vdd}} {t_close + edge} 0 {t_open} 0 {t_open + edge} {{vdd}})\n"
     deck += "XSAE sae sae_source vdd 0 sg13g2_buf_1\n"
     deck += column_line("XCOL", "vdd", "0", on, off, "vdd", "sae", "rbl", "so")
-    deck += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-tran 1p {stop} 0 {ramp / 100}
-wrdata buffer.txt v(rbl) v(sae) v(so)
-quit
-.endc
-.end
-"""
+    deck += control(f"tran 1p {stop} 0 {ramp / 100}", "buffer.txt v(rbl) v(sae) v(so)")
     run_ngspice(deck, "buffer", setup.folder)
     wave = read_table(setup.folder / "buffer.txt")
     return buffer_delays({name: column(wave, name, "buffer.txt") for name in ("time", "v(rbl)", "v(sae)", "v(so)")},
@@ -448,18 +422,8 @@ VQB_OTHER qb_other 0 0
 {stored}
 .save v(clk) v(rwl0) v(rwl1) v(sae) v(so) v(q)
 .tran {{tr}} {{7*per/4}} 0 {{per/200}}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-run
-wrdata path.txt v(clk) v(rwl0) v(rwl1) v(sae) v(so) v(q)
-quit
-.endc
-.end
 """
+    deck += control("run", "path.txt v(clk) v(rwl0) v(rwl1) v(sae) v(so) v(q)")
     run_ngspice(deck, "path", setup.folder)
     wave = read_table(setup.folder / "path.txt")
     return path_delays({name: column(wave, name, "path.txt") for name in
