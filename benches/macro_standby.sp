@@ -68,9 +68,10 @@ XOUT_Q1 q1_load q1 vbench 0 sg13g2_buf_1
 XOUT_Q0 q0_load q0 vbench 0 sg13g2_buf_1
 
 .save i(vdd)
-* Steps are capped at 1 ns, or a 25th of the period where that is shorter. On the whole macro at
-* 0.75 V, steps of 2 ns and more across the replica's trip left Newton unable to converge.
-.tran {tr} {10*per} 0 {min(per/25, 1n)}
+* Steps are capped at 0.5 ns below 1.08 V, else at 1 ns or a 25th of the period where that is shorter.
+* On the whole macro at 0.75 V, steps of 2 ns across the replica's trip left Newton unable to
+* converge, and on the routed scrambler the 1 ns cap stopped the checkerboard at sf_cold.
+.tran {tr} {10*per} 0 {vdd < 1.08 ? 0.5n : min(per/25, 1n)}
 .meas tran idd avg i(vdd) from={8*per} to={10*per}
 .meas tran idd_na param='-idd*1e9'
 

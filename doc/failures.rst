@@ -276,3 +276,19 @@ another module's ``string`` parameter.
 
 *Fix:* the parameter is untyped in model/column.sv and in the margin bench, which Icarus passes
 on. The logic bench takes the name as a macro.
+
+Macro run stopped on the routed scrambler at sf_cold
+----------------------------------------------------
+
+*Failed:* in CI on a clean clone of commit 4cfad2c (run I), the first with the routed scrambler
+at every corner, macro_checkerboard at sf_cold stopped at 410.7 ns with "Timestep too small",
+naming the bench's clock buffer. macro_image at sf_cold and the other ten macro runs went
+through.
+
+*Cause:* not found. The stop falls 10.7 ns after a clock edge in a write, where the replica trips,
+as in the earlier stops with steps at the 1 ns cap (entry "Macro Newton iteration lost on nodes
+without conductance"). The same deck cut at 500 ns stopped at the same time point when run alone.
+
+*Fix:* the macro decks cap the step at 0.5 ns below 1.08 V, as column16_timing does. The cut deck
+then ran through 500 ns in 6,764 iterations, against 12,842 to reach the stop before. The next
+CI run gives the cost of the whole runs.

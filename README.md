@@ -138,75 +138,85 @@ second run of the flow gave the same netlist and parasitics.
 ## Results
 
 Every bench of signoff/sram16x16.toml runs on the 16 extracted columns (Magic, capacitance only)
-with the rest of the macro schematic, so the figures below are from the extracted column except
-where a row says schematic. No figure in this section comes from a model. The runs are:
+with the rest of the macro schematic and the routed scrambler, so the transistor figures below
+are from the extracted column. The logic rows come from the column model in Icarus, the model
+rows compare the model with the extracted column, and the flow rows come from OpenROAD. The
+runs are:
 
-- Run A: `signoff run signoff/sram16x16.toml` at commit d34415f on 8 cores, 22 December 2026.
-  Its column16_timing rows are not used here. One of its samples stopped because the deck left
-  rows 2 to 15 of the column without a starting value (design failure notes, "Image bench cells
-  started at their metastable point"), and the deck has since also had its time step capped at
-  0.5 ns ("Macro Newton iteration lost on nodes without conductance"). No other bench changed
-  after that commit.
-- Run B: `make timing-records TIMING_SAMPLES=300 TIMING_JOBS=6` on the committed column16_timing deck. Its
-  samples 1 to 30 use the seeds of the 30 samples that signoff draws for the project rows, and
-  the figures of those rows below are computed from them. The 300-sample records are in the
-  note "Mismatch records of the read and write windows" in doc/.
-- Run C: `signoff run signoff/column.toml`, the drawn column alone. SIGNOFF PASS.
+- Run I: `bash .ci/run` on a clean clone of commit 4cfad2c, with ../shared beside it and an empty
+  HOME, on this machine's 8 cores. It builds the flow, the routed scrambler and the column's GDS,
+  runs every test and then `signoff run` on both configurations. Every figure of the table comes
+  from it unless the row names another run.
+- Run B: `make timing-records TIMING_SAMPLES=300 TIMING_JOBS=6`, 300 mismatch samples of
+  column16_timing at slow_cold and sf_cold, in the note "Mismatch records of the read and write
+  windows" in doc/. It ran the deck before its clock path was copied from the routed tree.
 - Run D: `make -j2 crossings`, in the note "Crossings of supply and temperature" in doc/.
-- Run E: `signoff sim signoff/sram16x16.toml column16_timing --samples 0`, the rows of
-  column16_timing that take no samples, on the committed deck.
-- Run G: `signoff sim signoff/sram16x16.toml macro_checkerboard --corner typical --samples 0`
-  on the routed scrambler of run F (see Flow), at 1.2 V and 0.6 V, one run on each of two cores.
-- Run H: `signoff sim signoff/sram16x16.toml column16_timing --corner slow_cold --samples 0`,
-  and the same at sf_cold, on the deck clocked through the routed tree, at commit d81d14e, with
-  the deck before it for comparison.
+- Runs F, J, K and L: the flow (section Flow), the datasheet's curves, the scrambling records
+  and their transistor check, described in the datasheet in doc/.
 
-Runs A and B simulated the unrouted Yosys netlist of the scrambler, with two modelled clock
-buffers in column16_timing. The macro rows at the other four corners, macro_image and the
-30-sample column16_timing rows have not been run again on the routed scrambler.
+Where a row runs with mismatch, the statistic of its row is given for its 30 samples. Each
+sample draws its mismatch in device order, so adding the routed tree's buffers to column16_timing
+gave its 30 samples other draws than those of run B. The nominal runs moved by under 1%.
 
-Where a row runs with mismatch, the worst of its samples is given. The planted decoder fault
-(the read word lines' final gates on WEN_W) was caught by access_time_typical in run A, and the
-planted layout fault (the RBL via to the sense buffer left out) by LVS in run C.
-
-| Row | Bench, condition | Result | Limit | Source, run | Status |
+| Row | Bench, condition | Result | Limit | Source | Status |
 |---|---|---|---|---|---|
-| function_typical | macro_checkerboard, typical | 0 bits | 0 | extracted, A | met |
-| checkerboard_errors | macro_checkerboard, all five corners | 0 bits | 0 | extracted, A | met |
-| image_errors | macro_image, all five corners | 0 bits | 0 | extracted, A | met |
-| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V | 0 bits, t_acc 23.5 ns | 0 | extracted, A | met |
-| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.30 / 2.82 / 15.07 / 10.30 / 9.58 ns | none | extracted, A | printed |
-| (printed) macro t_acc | macro_image, same corners | 3.29 / 2.81 / 14.96 / 10.25 / 9.52 ns | none | extracted, A | printed |
-| function_typical, read_0v6 on the routed scrambler | macro_checkerboard, typical, 1.2 V / 0.6 V | 0 / 0 bits, t_acc 3.42 / 25.13 ns | 0 | extracted, G | met |
-| access_time_typical | column64_access, typical, CLK to XOR output, later of stored 0 and 1 | 3.86 ns | at most 5 ns | extracted, A | met |
-| access_time | column64_access, worst of five corners (slow_cold) | 20.85 ns | at most 60 ns | extracted, A | met |
-| (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.86 / 3.21 / 20.85 / 14.00 / 11.64 ns | none | extracted, A | printed |
-| (printed) RWL 50% to SO 50% | same corners | 1.20 / 0.88 / 10.36 / 6.72 / 4.23 ns | none | extracted, A | printed |
-| rbl_capacitance_min, _max | column64_access, five corners | 49.69 to 56.25 fF | 40 to 60 fF | 16 extracted and 48 schematic rows, A | met |
-| margin_one | column64_margin, fast_hot, 0.75 V, 0 C / 85 C, 30 samples | 443.7 / 458.4 mV | at least 100 mV | extracted, A | met |
-| margin_zero | same | 287.2 / 267.2 mV | at least 100 mV | extracted, A | met |
-| (printed) margins, unscrambled worst case | same | stored 1: 445.3 / 457.0 mV, stored 0: 287.3 / 270.3 mV | none | extracted, A | printed |
-| (printed) stored-1 margin at a 60 ns window, extrapolated from the droop | same | 428.7 / 423.5 mV | none | extracted, A | printed |
-| (printed) stored-1 droop in the read window | same | at most 2.8 mV in 9.1 to 10.4 ns / 6.4 mV in 7.9 to 9.3 ns | none | extracted, A | printed |
-| (printed) buffer trip point | same | 287 to 310 / 270 to 293 mV | budget 0.35 to 0.5 of VDD | extracted, A | printed |
-| standby_current | macro_standby, typical, 0.75 V, 27 C | 18.5 nA | at most 100 nA | extracted, A | met |
-| read_timing_slack | column16_timing, slow_cold / sf_cold, mean less 3 sigma of 30 samples | 2.71 / 1.99 ns | at least 0 | extracted, B | met |
-| read_window_mean, _sigma | same, ln(SAE closing over SO settled) | mean 0.639 / 0.659, sigma 0.077 / 0.074 | mean at least 0.54, sigma at most 0.12 | extracted, B | met |
-| write_timing_slack | same | 7.48 / 5.45 ns | at least 0 | extracted, B | met |
-| write_window_mean, _sigma | same, ln(WWL closing over the later node crossing VDD/2) | mean 2.310 / 2.429, sigma 0.085 / 0.087 | mean at least 0.54, sigma at most 0.12 | extracted, B | met |
-| write_held | same | every sample | every sample | extracted, B | met |
-| start_timing_slack | same, two clock-tree buffers | 1.83 / 1.98 ns | at least 0 | extracted, B | met |
-| (printed) start slack without mismatch | column16_timing, slow_cold / sf_cold, routed tree against two modelled buffers | 1.79 / 1.86 ns against 2.09 / 2.13 ns | none | extracted, H | printed |
-| replica_idle_droop | column16_timing, five corners, before each edge after reset, writes and reads | at most 0.17 mV (fast_hot) | at most 10 mV | extracted, E | met |
-| replica_idle_droop_short_period | column16_timing, typical and slow_cold at 1.08 V, 20 ns period | at most 0.01 mV | at most 10 mV | extracted, E | met |
-| read_errors (column alone) | column_read, typical / slow_cold / fast_hot | 0 bits | 0 | extracted, C | met |
-| rbl_capacitance_16 (column alone) | column_read, same | 15.27 / 15.27 / 15.46 fF | at most 16 fF | extracted, C | met |
-| DRC, LVS of the column | signoff/column.toml | no violation; 141 devices and 40 ports match | clean | drawn, C | met |
+| function_typical | macro_checkerboard, typical | 0 bits | 0 | extracted | met |
+| checkerboard_errors | macro_checkerboard, all five corners | 0 bits at four corners; at sf_cold the run stopped at 411 ns with "Timestep too small" | 0 | extracted | not met at sf_cold |
+| image_errors | macro_image, all five corners | 0 bits | 0 | extracted | met |
+| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V | 0 bits, t_acc 25.13 ns | 0 | extracted | met |
+| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.42 / 2.89 / 16.05 / stopped / 10.01 ns | none | extracted | printed |
+| (printed) macro t_acc | macro_image, same corners | 3.42 / 2.89 / 16.03 / 10.90 / 10.00 ns | none | extracted | printed |
+| (printed) macro t_qh, CLK to Q leaving the old word | both benches, same corners | 0.55 / 0.38 / 3.78 / 2.37 / 1.93 ns | none | extracted | printed |
+| access_time_typical | column64_access, typical, CLK to XOR output, later of stored 0 and 1 | 3.86 ns | at most 5 ns | extracted | met |
+| access_time | column64_access, worst of five corners (slow_cold) | 20.85 ns | at most 60 ns | extracted | met |
+| (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.86 / 3.21 / 20.85 / 14.00 / 11.64 ns | none | extracted | printed |
+| (printed) RWL 50% to SO 50% | same corners | 1.20 / 0.88 / 10.36 / 6.72 / 4.23 ns | none | extracted | printed |
+| rbl_capacitance_min, _max | column64_access, five corners | 49.69 to 56.25 fF | 40 to 60 fF | 16 extracted and 48 schematic rows | met |
+| margin_one | column64_margin, fast_hot, 0.75 V, 0 C / 85 C, 30 samples, worst | 443.7 / 458.4 mV | at least 100 mV | extracted | met |
+| margin_zero | same | 287.2 / 267.2 mV | at least 100 mV | extracted | met |
+| (printed) margins, unscrambled worst case | same | stored 1: 445.3 / 457.0 mV, stored 0: 287.3 / 270.3 mV | none | extracted | printed |
+| (printed) stored-1 margin at a 60 ns window, extrapolated from the droop | same | 428.7 / 423.5 mV | none | extracted | printed |
+| (printed) stored-1 droop in the read window | same | at most 2.8 mV in 9.1 to 10.4 ns / 6.4 mV in 7.9 to 9.3 ns | none | extracted | printed |
+| (printed) buffer trip point | same | 287 to 310 / 270 to 293 mV | budget 0.35 to 0.5 of VDD | extracted | printed |
+| standby_current | macro_standby, typical, 0.75 V, 27 C | 27.7 nA | at most 100 nA | extracted | met |
+| read_timing_slack | column16_timing, slow_cold / sf_cold, mean less 3 sigma of 30 samples | 2.19 / 1.66 ns | at least 0 | extracted | met |
+| read_window_mean, _sigma | same, ln(SAE closing over SO settled) | mean 0.581 / 0.602, sigma 0.090 / 0.085 | mean at least 0.54, sigma at most 0.12 | extracted | met |
+| write_timing_slack | same | 7.14 / 5.24 ns | at least 0 | extracted | met |
+| write_window_mean, _sigma | same, ln(WWL closing over the later node crossing VDD/2) | mean 2.299 / 2.421, sigma 0.083 / 0.087 | mean at least 0.54, sigma at most 0.12 | extracted | met |
+| write_held | same | every sample | every sample | extracted | met |
+| start_timing_slack | same, clock through copies of the routed tree's buffers | 1.49 / 1.64 ns, worst sample | at least 0 | extracted | met |
+| replica_idle_droop | column16_timing, five corners, before each edge after reset, writes and reads | at most 0.17 mV (fast_hot) | at most 10 mV | extracted | met |
+| replica_idle_droop_short_period | column16_timing, typical and slow_cold at 1.08 V, 20 ns period | at most 0.01 mV | at most 10 mV | extracted | met |
+| scramble_columns_checked | logic, Icarus | 242 columns | at least 242 | model | met |
+| scramble_min_ones, _max_ones | same | 6 / 10 ones | at least 6 / at most 10 | model | met |
+| logic_bench_failures | same, 1,590 cycles, 719 reads, 666 writes | 0 checks | 0 | model | met |
+| logic_reset_unknown | same | 0 bits | 0 | model | met |
+| flow_router_violations | flow, stock OpenROAD flow | 0 markers | 0 | routed | met |
+| flow_period, flow_derate | same | 20 ns, 5% | at most 20 ns, at least 5% | routed | met |
+| flow_setup_slack_slow, _fast | same | 7.467 / 7.782 ns | at least 0 | routed | met |
+| flow_hold_slack_slow, _fast | same | 0.314 / 0.132 ns | at least 0 | routed | met |
+| model_agreement | model, typical, CLK to Q, worst stored value | 2.80% | at most 15% | model against extracted | met |
+| model_rwl_so_agreement | model, typical, RWL 50% to SO 50% | 9.01% | at most 15% | model against extracted | met |
+| model_agreement_corners, model_rwl_so_agreement_corners (stretch) | model, typical / fast_hot / slow_cold / sf_cold / fs_hot | access 2.80 / 2.46 / 3.57 / 3.18 / 3.76%, RWL to SO 9.01 / 9.22 / 7.26 / 7.10 / 8.92% | at most 15% | model against extracted | met |
+| read_errors (column alone) | column_read, typical / slow_cold / fast_hot | 0 bits | 0 | extracted | met |
+| rbl_capacitance_16 (column alone) | column_read, same | 15.27 / 15.27 / 15.46 fF | at most 16 fF | extracted | met |
+| DRC, LVS of the column | signoff/column.toml | no violation; 141 devices and 40 ports match | clean | drawn | met |
 
-The margins barely move between the scrambled column and the unscrambled worst case, because
-an unaccessed read port storing 0 leaks about 0.4 nA at ff, 0.75 V, 85 C in this kit, which
-droops a 64-row bitline by a few mV in the read window. Its effect grows with the column's
-length and the read window. The column model's sweeps over 64 to 1024 rows are not built yet.
+All four planted faults were caught in run I:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/read_gate_on_write_enable.patch | the read word lines' final gates take WEN_W | access_time_typical, no read |
+| tests/faults/precharge_driver_from_delay_stage.patch | the precharge driver has the sizes of a start-delay stage, so PCH_B is released 0.73 ns after RWL | model_rwl_so_agreement, 25.4% against 9.0% clean |
+| tests/faults/read_xor_removed.patch | Q is taken from SO without the read-restore XOR | logic_bench_failures, 924 failed checks |
+| tests/faults/column_rbl_via.patch (signoff/column.toml) | the RBL via to the sense buffer left out of layout/column.py | LVS, port RBL lacks the sense buffer's gate |
+
+The margins barely move between the scrambled column and the unscrambled worst case at 64 rows,
+because an unaccessed read port storing 0 leaks about 0.4 nA at ff, 0.75 V, 85 C in this kit,
+which droops a 64-row bitline by a few mV in the read window. The column model's records show
+where scrambling pays (datasheet, section "Where scrambling pays"): at 1024 rows and 0.45 V it
+keeps 80 mV of stored-1 margin where the unscrambled column keeps 7 mV, and at 64 rows it gains
+under 7 mV at any supply.
 
 ## Logic bench
 
@@ -254,38 +264,34 @@ It gave 924 failures, and the other four rows were still met.
 Every configuration runs ngspice with `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13`,
 and the time step is capped at 1 ns in the macro decks and at 0.5 ns in column16_timing. The
 kit's PSP model puts no conductance across its junctions, so nodes between two off devices float
-for the solver, and most nodes hold far less than the default chgtol of 10 fC. Without the shunt and the charge tolerance the whole macro lost
-Newton convergence at 0.75 V (design failure notes, "Macro Newton iteration lost on nodes without
-conductance"). The shunt is 0.1 pS at every node. At typical these settings gave a macro t_acc of
-3.3028 ns and a column64_access time of 3.8594 ns with 52.25 fF, against 3.3100 ns, 3.8612 ns and
-52.27 fF with the first cut's settings (gear integration at reltol 1e-4, the default solver and a
-step cap of a 25th of the period), both with zero errors. The first figures are from run A, the
-second from `signoff sim` of the same two benches at typical on a copy of commit f6b1f26 with the
-first cut's settings.
-The macro's outputs cross VDD/2 between time points 24 ps apart, so the move is within one step.
+for the solver, and most nodes hold far less than the default chgtol of 10 fC. Without the shunt
+and the charge tolerance the whole macro lost Newton convergence at 0.75 V (design failure notes,
+"Macro Newton iteration lost on nodes without conductance"). The shunt is 0.1 pS at every node.
+At typical these settings gave a macro t_acc of 3.3028 ns and a column64_access time of 3.8594 ns
+with 52.25 fF, against 3.3100 ns, 3.8612 ns and 52.27 fF with the first cut's settings (gear
+integration at reltol 1e-4, the default solver and a step cap of a 25th of the period), both with
+zero errors, on the unrouted scrambler. The first figures are from the whole sign-off run at
+commit d34415f, the second from `signoff sim` of the same two benches at typical on a copy of
+commit f6b1f26 with the first cut's settings. The macro's outputs cross VDD/2 between time points
+24 ps apart, so the move is within one step.
 
-The routed scrambler has 1,868 transistors against 1,128 in the Yosys netlist, and its port
-buffers add two buffer delays between SO and Q. On it the macro at typical took 65,972 Newton
-iterations and 2,255 s of one core, against 48,744 to 60,059 iterations and 1,366 to 1,764 s in
-CI on the Yosys netlist, and t_acc rose from 3.30 to 3.42 ns (run G). In column16_timing the
-whole routed scrambler took 292 s of CPU for slow_cold at 0.75 V and 1.08 V, against 64 s for
-the deck with two modelled buffers and 70 s for the copied tree that the deck now holds. It gave
-a start slack of 1.69 ns at slow_cold, 0.1 ns below the copied tree.
+A full macro run (36 periods) on the routed scrambler takes 61,924 to 73,687 Newton iterations and
+2,114 to 2,649 s of one core, eight runs at once on 8 cores (run I; macro_checkerboard and macro_image
+print iterations and cpu_s), with two more jobs beside them for part of the run. On the unrouted netlist it took 48,744 to 60,059 iterations and 1,278
+to 1,764 s. The routed scrambler has 1,868 transistors against 1,128, and it raised both the
+iterations and the cost of each. Either way a run is over the budget of 10 minutes of one core.
+The item macro_cpu on signoff/pending carries it, and the design failure notes ("Macro run over
+its CPU budget") give the attempts.
 
-A full macro run (36 periods) on the Yosys netlist takes 48,744 to 60,059 Newton iterations, 21
-to 26 minutes of one core with eight runs at once on 8 cores (run A; macro_checkerboard and
-macro_image print iterations and cpu_s). That is over the budget of 10 minutes. The item macro_cpu on
-signoff/pending carries it, and the design failure notes ("Macro run over its CPU budget") give
-the four attempts. Run A took 58:45 on 8 cores and 21,834 s of CPU (364 core-minutes), of which
-the eleven full macro runs took 260.
-
-CI on a clean clone (`bash .ci/run` at commit 09a6837, with an empty HOME, on this machine's 8
-cores) took 65:03 and 24,653 s of CPU, 411 core-minutes, almost all of it in the benches. It ended
-SIGNOFF PASS for the column and SIGNOFF OPEN for sram16x16, with every failing row on
-signoff/pending and every other row at the figures of the table above. Its macro runs took the
-same iterations as in run A and 1,366 to 1,764 s of one core each. On a 2-core machine the same
-work would take at least 205 minutes, over CI's 120 minutes, so CI misses its budget of 45 minutes
-on 8 cores and 200 core-minutes. The item ci_time stays on signoff/pending.
+CI on a clean clone (run I) took 1:31:10 on 8 cores and 30,059 s of CPU, 501 core-minutes,
+almost all of it in the benches; the eleven macro runs took 404 of them. It ended SIGNOFF
+PASS for the column and SIGNOFF FAIL for sram16x16, because macro_checkerboard stopped at sf_cold
+(design failure notes, "Macro run stopped on the routed scrambler at sf_cold"); every other row
+was met or on signoff/pending. The macro decks now cap the step at 0.5 ns below 1.08 V. On
+a 2-core machine the same work would take at least 250 minutes, over CI's 120 minutes, so CI
+misses its budget of 45 minutes on 8 cores and 200 core-minutes. The item ci_time stays on
+signoff/pending. The records (timing records, crossings, datasheet runs, scrambling records) are
+make targets outside CI.
 
 ## Sign-off and tools
 
