@@ -259,6 +259,20 @@ The planted logic fault (tests/faults/read_xor_removed.patch, Q taken from SO wi
 read-restore XOR) was caught by the same command on a copy of the project with the patch applied.
 It gave 924 failures, and the other four rows were still met.
 
+## Column model and datasheet
+
+model/column.sv models one read column in real numbers for any row count: the cells written
+through WWL, and a read that integrates the read bitline from its precharged level with the
+read and leakage currents of the accessed and the unaccessed cells, switching SO a buffer delay
+after the trip point. The command bench `model` (model/characterise.py) takes its parameters from
+short ngspice runs on the extracted column at the corner it runs at, simulates column64_access
+itself as the reference, runs the model in Icarus and prints the agreement rows. The note
+"Column model" in doc/ gives the equations, the parameters and the figures at every corner.
+
+The datasheet (doc/datasheet.rst) gives pins, operating conditions, timing at each corner,
+margins, standby current against temperature by part, area, the mismatch and crossing records
+and the scrambling records, each with its run.
+
 ## Simulation settings and run cost
 
 Every configuration runs ngspice with `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13`,
@@ -313,5 +327,9 @@ met yet, with its reason, and every part of the specification not built yet.
 | `make layout-png` | draws doc/column_layout.png from the GDS |
 | `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (4,000 s on 8 cores with TIMING_JOBS=6, not in CI) |
 | `make -j2 crossings` | each block's shortest bench at the supply and temperature crossings, and the replica against a MIM load, into build/crossings/table.txt (about 10 minutes on two cores, not in CI) |
+| `make datasheet-runs` | the standby split, the 64-row bench over supply and temperature and its read waveforms, from datasheet/records.toml (about 20 core-minutes, not in CI) |
+| `make datasheet-plots` | draws the datasheet's curves into doc/ from those runs and the scrambling records |
+| `make -j2 scrambling-records` | the column model at ff, 85 C, nine supplies and 64 to 1024 rows, into build/records/scrambling.txt (about 14 minutes on two cores, not in CI) |
+| `make scrambling-check` | the 1024-row transistor bitline at 0.45 V against those records (about 2 minutes) |
 
 CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and calls `make check`.
