@@ -81,6 +81,8 @@ Operating conditions
      - RST_N low for at least one clock period after power-up
 
 Every access is timed inside the macro, so the clock sets no upper bound on any internal window.
+Below the range, at 0.6 V, typical and 27 C, the macro still wrote and read the checkerboard
+without error, with t_acc 25.13 ns (stretch row read_0v6, run I).
 
 Timing
 ------
@@ -152,8 +154,8 @@ figures.
 The read access of the whole macro adds clock-to-Q of the scrambler's registers, the decoder, the
 word line, the bitline, the sense latch and the read XOR. The timer starts the word line a fixed
 delay after CLK, long enough for the registered address to settle through the decoder. That
-margin is the project row start_timing_slack (1.49 ns and 1.64 ns, worst sample, at slow_cold and sf_cold, 30
-mismatch samples, run I).
+margin is the project row start_timing_slack: 1.49 ns at slow_cold and 1.64 ns at sf_cold, worst
+of 30 mismatch samples, run I.
 
 .. figure:: access_vs_supply.png
 

@@ -188,7 +188,8 @@ corners at a time on a shared machine. They compare the model with the extracted
      - 3.8
      - 108
 
-The worst stored value is the 0 at every corner, for both the reference and the model. The
+CI on a clean clone of commit 4cfad2c gave the same errors at all five corners to the second
+decimal. The worst stored value is the 0 at every corner, for both the reference and the model. The
 reference run (column64_access) takes about two thirds of the CPU time. An earlier run at typical, on a less
 loaded machine, took 72 s.
 
