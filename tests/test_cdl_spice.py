@@ -37,7 +37,7 @@ def fails(tmp_path, message, **options):
 
 def test_pins_in_kit_order(tmp_path):
     """Ports follow the order asked for, buses MSB first; cell pins follow the kit SPICE."""
-    result, out = run(tmp_path, spef=CASES / "routed.spef")
+    result, out = run(tmp_path, spef=CASES / "routed_spef.txt")
     assert result.returncode == 0, result.stderr
     assert statements(out) == [
         ".subckt top CLK RST_N A1 A0 Q1 Q0 VDD VSS",
@@ -97,11 +97,11 @@ def test_pin_count_differs(tmp_path):
 
 def test_spef_net_not_in_netlist(tmp_path):
     spef = tmp_path / "other.spef"
-    spef.write_text((CASES / "routed.spef").read_text().replace("*2 clknet_0_CLK", "*2 clknet_9_CLK"))
+    spef.write_text((CASES / "routed_spef.txt").read_text().replace("*2 clknet_0_CLK", "*2 clknet_9_CLK"))
     fails(tmp_path, "net clknet_9_CLK is not in", spef=spef)
 
 
 def test_spef_without_unit(tmp_path):
     spef = tmp_path / "unitless.spef"
-    spef.write_text((CASES / "routed.spef").read_text().replace("*C_UNIT 1 PF\n", ""))
+    spef.write_text((CASES / "routed_spef.txt").read_text().replace("*C_UNIT 1 PF\n", ""))
     fails(tmp_path, "no *C_UNIT", spef=spef)
