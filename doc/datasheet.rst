@@ -82,7 +82,7 @@ Operating conditions
 
 Every access is timed inside the macro, so the clock sets no upper bound on any internal window.
 Below the range, at 0.6 V, typical and 27 C, the macro still wrote and read the checkerboard
-without error, with t_acc 25.13 ns (stretch row read_0v6, run I).
+without error, with t_acc 25.15 ns (stretch row read_0v6, run M).
 
 Timing
 ------
@@ -118,8 +118,8 @@ with its 64-row replica load.
    * - macro t_acc, checkerboard
      - 3.42 ns
      - 2.89 ns
-     - 16.05 ns
-     - stopped in run I
+     - 16.04 ns
+     - 10.90 ns
      - 10.01 ns
    * - macro t_acc, image
      - 3.42 ns
@@ -130,7 +130,7 @@ with its 64-row replica load.
    * - macro t_qh, shortest of both benches
      - 0.55 ns
      - 0.38 ns
-     - 3.78 ns
+     - 3.79 ns
      - 2.37 ns
      - 1.93 ns
    * - 64-row t_access, CLK to XOR output
@@ -146,16 +146,13 @@ with its 64-row replica load.
      - 6.72 ns
      - 4.23 ns
 
-Source: run I, schematic with the 16 extracted columns and the routed scrambler. In run I the
-checkerboard at sf_cold stopped at 411 ns with "Timestep too small" (design failure notes,
-"Macro run stopped on the routed scrambler at sf_cold"), so its column takes the image bench's
-figures.
+Source: run M, schematic with the 16 extracted columns and the routed scrambler.
 
 The read access of the whole macro adds clock-to-Q of the scrambler's registers, the decoder, the
 word line, the bitline, the sense latch and the read XOR. The timer starts the word line a fixed
 delay after CLK, long enough for the registered address to settle through the decoder. That
 margin is the project row start_timing_slack: 1.49 ns at slow_cold and 1.64 ns at sf_cold, worst
-of 30 mismatch samples, run I.
+of 30 mismatch samples, run M.
 
 .. figure:: access_vs_supply.png
 
@@ -201,14 +198,14 @@ sample given.
      - 270.3 mV
      - none
 
-Source: run I, schematic with the extracted column.
+Source: run M, schematic with the extracted column.
 
 Standby current
 ---------------
 
 With the clock stopped the macro draws only leakage. The specification holds it at 0.75 V,
 typical, 27 C on the whole transistor macro after writes (macro_standby): 27.7 nA in
-run I, against a limit of 100 nA.
+run M, against a limit of 100 nA.
 
 The split by part comes from datasheet/standby_split.sp, the same macro with one supply for the
 logic (the routed scrambler), one for the periphery (decoder, timer, replica load and write
@@ -334,7 +331,7 @@ macro simulates the routed netlist, clock tree included.
 
 The column model (note "Column model") takes its parameters from the extracted column at each corner.
 Its RWL-to-SO time is within 7.1% to 9.2% of the extracted column, and its CLK-to-Q access within
-2.5% to 3.8%, at the five corners (run I).
+2.5% to 3.8%, at the five corners (run M).
 
 Where scrambling pays
 ---------------------
@@ -342,7 +339,7 @@ Where scrambling pays
 A stored 1 is read as a bitline that stays high, so it loses margin to the leakage of the
 unaccessed cells that store 0. Unscrambled, a column of smooth data can hold the other value in
 every row. Scrambled, any such column holds about half ones. At 64 rows, 0.75 V, ff and 85 C the
-difference is a few mV (run I, margins above), because an unaccessed cell storing 0 leaks about
+difference is a few mV (run M, margins above), because an unaccessed cell storing 0 leaks about
 0.4 nA there against tens of uA of read current. Leakage and bitline capacitance both grow with the row
 count, and so does the replica's window, so the gain is expected where the read current falls
 towards the leakage: long columns at low supply.
@@ -442,8 +439,8 @@ Runs
      - ``make -j2 crossings``
    * - F
      - ``make flow logic``, then ``signoff sim signoff/sram16x16.toml flow --corner typical``
-   * - I
-     - ``bash .ci/run`` on a clean clone of commit 4cfad2c with an empty HOME, 8 cores: every
+   * - M
+     - ``bash .ci/run`` on a clean clone of commit d91f477 with an empty HOME, 8 cores: every
        test, then ``signoff run`` on signoff/column.toml and signoff/sram16x16.toml
    * - J
      - ``make datasheet-runs``: the standby split at typical, 0.75 V, 0 C to 85 C, the 64-row

@@ -222,8 +222,7 @@ unrouted netlist, with 77 port buffers, 28 hold delay cells and a five-buffer cl
 macro_checkerboard at typical took 65,972 iterations and 2,255 s of one core on it, beside other
 jobs, against 51,834 iterations and 1,356 s in run A. We rebuilt it once with the flow's port
 buffers left out (DONT_BUFFER_PORTS): hold repair then put 56 delay cells on the shorter input
-paths, and the netlist still had 1,788 transistors, so that was not taken. Run I gives the cost of
-every macro run on the routed netlist.
+paths, and the netlist still had 1,788 transistors, so that was not taken.
 
 Model read closed before SO switched
 ------------------------------------
@@ -290,5 +289,7 @@ as in the earlier stops with steps at the 1 ns cap (entry "Macro Newton iteratio
 without conductance"). The same deck cut at 500 ns stopped at the same time point when run alone.
 
 *Fix:* the macro decks cap the step at 0.5 ns below 1.08 V, as column16_timing does. The cut deck
-then ran through 500 ns in 6,764 iterations, against 12,842 to reach the stop before. The next
-CI run gives the cost of the whole runs.
+then ran through 500 ns in 6,764 iterations, against 12,842 to reach the stop before. In CI on a
+clean clone of commit d91f477 every macro run then went through with zero errors, at 61,924 to
+78,675 iterations and 2,305 to 2,944 s of one core; at sf_cold the checkerboard gave t_acc
+10.90 ns.

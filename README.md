@@ -143,10 +143,14 @@ are from the extracted column. The logic rows come from the column model in Icar
 rows compare the model with the extracted column, and the flow rows come from OpenROAD. The
 runs are:
 
-- Run I: `bash .ci/run` on a clean clone of commit 4cfad2c, with ../shared beside it and an empty
+- Run M: `bash .ci/run` on a clean clone of commit d91f477, with ../shared beside it and an empty
   HOME, on this machine's 8 cores. It builds the flow, the routed scrambler and the column's GDS,
   runs every test and then `signoff run` on both configurations. Every figure of the table comes
   from it unless the row names another run.
+- Run I: the same at commit 4cfad2c, with the macro decks' step capped at 1 ns at every supply.
+  Its macro_checkerboard stopped at sf_cold (design failure notes, "Macro run stopped on the
+  routed scrambler at sf_cold"). Every bench other than the macro decks below 1.08 V gave the same
+  figures as in run M.
 - Run B: `make timing-records TIMING_SAMPLES=300 TIMING_JOBS=6`, 300 mismatch samples of
   column16_timing at slow_cold and sf_cold, in the note "Mismatch records of the read and write
   windows" in doc/. It ran the deck before its clock path was copied from the routed tree.
@@ -161,12 +165,12 @@ gave its 30 samples other draws than those of run B. The nominal runs moved by u
 | Row | Bench, condition | Result | Limit | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | macro_checkerboard, typical | 0 bits | 0 | extracted | met |
-| checkerboard_errors | macro_checkerboard, all five corners | 0 bits at four corners; at sf_cold the run stopped at 411 ns with "Timestep too small" | 0 | extracted | not met at sf_cold |
+| checkerboard_errors | macro_checkerboard, all five corners | 0 bits | 0 | extracted | met |
 | image_errors | macro_image, all five corners | 0 bits | 0 | extracted | met |
-| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V | 0 bits, t_acc 25.13 ns | 0 | extracted | met |
-| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.42 / 2.89 / 16.05 / stopped / 10.01 ns | none | extracted | printed |
+| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V | 0 bits, t_acc 25.15 ns | 0 | extracted | met |
+| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.42 / 2.89 / 16.04 / 10.90 / 10.01 ns | none | extracted | printed |
 | (printed) macro t_acc | macro_image, same corners | 3.42 / 2.89 / 16.03 / 10.90 / 10.00 ns | none | extracted | printed |
-| (printed) macro t_qh, CLK to Q leaving the old word | both benches, same corners | 0.55 / 0.38 / 3.78 / 2.37 / 1.93 ns | none | extracted | printed |
+| (printed) macro t_qh, CLK to Q leaving the old word | both benches, same corners | 0.55 / 0.38 / 3.79 / 2.37 / 1.93 ns | none | extracted | printed |
 | access_time_typical | column64_access, typical, CLK to XOR output, later of stored 0 and 1 | 3.86 ns | at most 5 ns | extracted | met |
 | access_time | column64_access, worst of five corners (slow_cold) | 20.85 ns | at most 60 ns | extracted | met |
 | (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.86 / 3.21 / 20.85 / 14.00 / 11.64 ns | none | extracted | printed |
@@ -202,7 +206,7 @@ gave its 30 samples other draws than those of run B. The nominal runs moved by u
 | rbl_capacitance_16 (column alone) | column_read, same | 15.27 / 15.27 / 15.46 fF | at most 16 fF | extracted | met |
 | DRC, LVS of the column | signoff/column.toml | no violation; 141 devices and 40 ports match | clean | drawn | met |
 
-All four planted faults were caught in run I:
+All four planted faults were caught in run M:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -289,22 +293,22 @@ commit d34415f, the second from `signoff sim` of the same two benches at typical
 commit f6b1f26 with the first cut's settings. The macro's outputs cross VDD/2 between time points
 24 ps apart, so the move is within one step.
 
-A full macro run (36 periods) on the routed scrambler takes 61,924 to 73,687 Newton iterations and
-2,114 to 2,649 s of one core, eight runs at once on 8 cores (run I; macro_checkerboard and macro_image
-print iterations and cpu_s), with two more jobs beside them for part of the run. On the unrouted netlist it took 48,744 to 60,059 iterations and 1,278
-to 1,764 s. The routed scrambler has 1,868 transistors against 1,128, and it raised both the
-iterations and the cost of each. Either way a run is over the budget of 10 minutes of one core.
-The item macro_cpu on signoff/pending carries it, and the design failure notes ("Macro run over
-its CPU budget") give the attempts.
+A full macro run (36 periods) on the routed scrambler takes 61,924 to 78,675 Newton
+iterations and 2,305 to 2,944 s of one core, eight runs at once on 8 cores (run M;
+macro_checkerboard and macro_image print iterations and cpu_s). The runs below 1.08 V are the
+dearest, since their step is capped at 0.5 ns. On the unrouted netlist with a 1 ns cap a run took
+48,744 to 60,059 iterations and 1,278 to 1,764 s. The routed scrambler has 1,868 transistors
+against 1,128, and it raised both the iterations and the cost of each. Either way a run is over
+the budget of 10 minutes of one core. The item macro_cpu on signoff/pending carries it, and the
+design failure notes ("Macro run over its CPU budget") give the attempts.
 
-CI on a clean clone (run I) took 1:31:10 on 8 cores and 30,059 s of CPU, 501 core-minutes,
-almost all of it in the benches; the eleven macro runs took 404 of them. It ended SIGNOFF
-PASS for the column and SIGNOFF FAIL for sram16x16, because macro_checkerboard stopped at sf_cold
-(design failure notes, "Macro run stopped on the routed scrambler at sf_cold"); every other row
-was met or on signoff/pending. The macro decks now cap the step at 0.5 ns below 1.08 V. On
-a 2-core machine the same work would take at least 250 minutes, over CI's 120 minutes, so CI
-misses its budget of 45 minutes on 8 cores and 200 core-minutes. The item ci_time stays on
-signoff/pending. The records (timing records, crossings, datasheet runs, scrambling records) are
+CI on a clean clone (run M) took 1:43:13 on 8 cores and 39,018 s of CPU, 650 core-minutes,
+almost all of it in the benches; the twelve macro runs took 487 of them. It ended
+SIGNOFF PASS for the column and SIGNOFF PASS for sram16x16.
+On a 2-core machine the same work would take at least 325 minutes, over CI's 120
+minutes, so CI misses its budget of 45 minutes on 8 cores and 200 core-minutes. The item
+ci_time stays on signoff/pending. Run I, before the 0.5 ns cap, took 1:31:10 and 501
+core-minutes. The records (timing records, crossings, datasheet runs, scrambling records) are
 make targets outside CI.
 
 ## Sign-off and tools
