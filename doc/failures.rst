@@ -199,6 +199,23 @@ periods, run by hand beside other jobs (CPU seconds as ngspice counts them):
    The last is what every configuration now runs. At slow_cold a looser chgtol of 1e-15 stopped
    at 1.82 us, and with trapezoidal damping (xmu=0.45) it ran in 36,091 iterations but moved t_acc
    from 15.069 to 15.223 ns (1%). Damping alone at chgtol 1e-16 saved 2%. Neither was taken.
+5. On the routed scrambler with the 0.5 ns cap below 1.08 V, full checkerboard decks from
+   run M run by hand, eight at once on 8 cores, against run M (chgtol 1e-16): chgtol 1e-15 took
+   52,391, 52,852 and 44,033 iterations at slow_cold, sf_cold and typical, against 77,773,
+   77,122 and 65,972, but moved t_acc from 16.043 to 16.168 ns, from 10.902 to 10.977 ns and from
+   3.418 to 3.439 ns (0.6 to 0.8%). Q crosses VDD/2 between time points 66, 41 and 10 ps apart
+   (median) there, so each move is about two steps. The default chgtol of 10 fC took 28,475 to
+   42,220 iterations, moved t_acc by 3.6 to 6.5%, and stopped at fs_hot at 1.354 us with
+   "Timestep too small" on the inner node of a port buffer of the scrambler. Neither was taken.
+6. A Newton voltage tolerance (vntol) of 10 or 100 uV in place of 1 uV, with chgtol 1e-16, in
+   the same runs: at typical 64,244 and 62,039 iterations against 65,972, with t_acc 3.4184 ns
+   against 3.4183 ns and no error. With 100 uV, slow_cold took 72,895 iterations against
+   77,773 (t_acc 16.041 against 16.043 ns), sf_cold 72,591 against 77,122 (10.909 against
+   10.902 ns), and the image at slow_cold 73,380 against 78,675 (16.032 against 16.034 ns), all
+   without error. That saves 6% and moves no figure by a step, but it leaves a run at over three
+   times the budget, and the fast corners, the read at 0.6 V and the mismatch benches were not
+   run with it. Since every change of setting so far has moved the stops, it waits for a whole
+   sign-off run together with a larger cut, and was not taken on its own.
 
 *Result:* in the whole sign-off run on the extracted column (trapezoidal, reltol 1e-3, chgtol
 1e-16, KLU, rshunt 1e13), the eleven full macro runs took 48,744 to 60,059 iterations and 1,278
@@ -223,6 +240,19 @@ macro_checkerboard at typical took 65,972 iterations and 2,255 s of one core on 
 jobs, against 51,834 iterations and 1,356 s in run A. We rebuilt it once with the flow's port
 buffers left out (DONT_BUFFER_PORTS): hold repair then put 56 delay cells on the shorter input
 paths, and the netlist still had 1,788 transistors, so that was not taken.
+
+*Floor:* the budget lies below what a run at the project's tolerances can cost. At slow_cold the
+checkerboard needs 16,971 accepted time points (run M). ngspice takes at least two Newton
+iterations a point, and the deck has 4,863 PSP devices, each 4.5 us an iteration alone (tool
+notes) and 6.8 us eight runs at once (run M, 2,580 s of device loading for 77,773 iterations).
+With no rejected step and only two iterations a point a run would still take 12 to 19 minutes
+of one core. Fewer points need a looser step control, which moved t_acc by two steps or more in
+attempts 2, 4 and 5. Of the devices, 2,256 are in the 16 columns, 1,868 in the routed scrambler,
+320 in the decoder, 160 in the bench's buffers, 128 in the write drivers and 125 in the timer.
+Only the scrambler's port buffers and hold cells (532, 11%) are not part of the design's function.
+Twelve runs at the slow_cold floor would come to 150 to 225 core-minutes, and the other benches took
+about 160 core-minutes in run M, so ci_time is out of reach with this simulator too. Both items
+stay on signoff/pending with their best figures.
 
 Model read closed before SO switched
 ------------------------------------

@@ -279,8 +279,9 @@ and the scrambling records, each with its run.
 
 ## Simulation settings and run cost
 
-Every configuration runs ngspice with `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13`,
-and the time step is capped at 1 ns in the macro decks and at 0.5 ns in column16_timing. The
+Every configuration runs ngspice with `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13`.
+The time step is capped at 0.5 ns in column16_timing and in the macro decks below 1.08 V, and at
+1 ns (or a 25th of the period) in the macro decks above. The
 kit's PSP model puts no conductance across its junctions, so nodes between two off devices float
 for the solver, and most nodes hold far less than the default chgtol of 10 fC. Without the shunt
 and the charge tolerance the whole macro lost Newton convergence at 0.75 V (design failure notes,
@@ -300,7 +301,12 @@ dearest, since their step is capped at 0.5 ns. On the unrouted netlist with a 1 
 48,744 to 60,059 iterations and 1,278 to 1,764 s. The routed scrambler has 1,868 transistors
 against 1,128, and it raised both the iterations and the cost of each. Either way a run is over
 the budget of 10 minutes of one core. The item macro_cpu on signoff/pending carries it, and the
-design failure notes ("Macro run over its CPU budget") give the attempts.
+design failure notes ("Macro run over its CPU budget") give six attempts and the floor. At the
+project's tolerances a slow_cold run needs 16,971 accepted time points (run M), and at two Newton
+iterations a point over the deck's 4,863 PSP devices it could not take less than 12 to 19 minutes
+of one core. A looser charge tolerance cut the iterations by a third but moved t_acc by about two
+time steps (0.6 to 0.8%), and a looser Newton voltage tolerance saved 6% without moving a figure.
+Neither is taken.
 
 CI on a clean clone (run M) took 1:43:13 on 8 cores and 39,018 s of CPU, 650 core-minutes,
 almost all of it in the benches; the twelve macro runs took 487 of them. It ended
