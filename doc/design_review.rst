@@ -147,15 +147,19 @@ logic against the budgets (V1 to V5), with nothing simulated.
        without gmin, together with steps of several ns at 0.75 V, and charges far below the
        default chgtol (failure notes, "Macro Newton iteration lost on nodes without
        conductance"); every configuration runs with rshunt=1e13, chgtol=1e-16 and KLU, the
-       macro decks cap the step at 1 ns and column16_timing at 0.5 ns; no circuit changed
+       macro decks cap the step at 1 ns (0.5 ns below 1.08 V since the routed scrambler) and
+       column16_timing at 0.5 ns; no circuit changed
      - rows checkerboard_errors and image_errors at every corner, and read_0v6
    * - T2
      - CI took 83 min on 8 cores, with 30 to 45 min of one core for each macro run
      - serious
      - KLU and the cure of T1 halve the iterations of the first cut; trapezoidal integration at
        reltol 1e-3 with chgtol 1e-16 moved no figure at typical by more than one time step;
-       looser settings stopped or moved t_acc by 1% and were not taken. A macro run still takes
-       21 to 26 min of one core and the whole sign-off 364 core-minutes, so the budget is not met
+       looser settings stopped or moved t_acc by two time steps and were not taken. On the routed
+       scrambler a macro run takes 38 to 49 min of one core and CI 650 core-minutes (run M). The
+       time points that the project's tolerances need set a floor of 12 to 19 min a run, so the
+       budget is out of reach with this simulator (design failure notes, "Macro run over its CPU
+       budget")
      - macro_checkerboard prints iterations and cpu_s; the README gives the sign-off's wall and
        summed simulation time; pending items macro_cpu and ci_time
    * - T3
