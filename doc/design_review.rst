@@ -156,7 +156,7 @@ logic against the budgets (V1 to V5), with nothing simulated.
      - KLU and the cure of T1 halve the iterations of the first cut; trapezoidal integration at
        reltol 1e-3 with chgtol 1e-16 moved no figure at typical by more than one time step;
        looser settings stopped or moved t_acc by two time steps and were not taken. On the routed
-       scrambler a macro run takes 38 to 49 min of one core and CI 650 core-minutes (run M). The
+       scrambler a macro run takes 29 to 38 min of one core and CI 493 core-minutes (run N). The
        time points that the project's tolerances need set a floor of 12 to 19 min a run, so the
        budget is out of reach with this simulator (design failure notes, "Macro run over its CPU
        budget")

@@ -244,14 +244,15 @@ paths, and the netlist still had 1,788 transistors, so that was not taken.
 *Floor:* the budget lies below what a run at the project's tolerances can cost. At slow_cold the
 checkerboard needs 16,971 accepted time points (run M). ngspice takes at least two Newton
 iterations a point, and the deck has 4,863 PSP devices, each 4.5 us an iteration alone (tool
-notes) and 6.8 us eight runs at once (run M, 2,580 s of device loading for 77,773 iterations).
+notes) and 5.1 to 6.8 us eight runs at once (CI runs N and M, 1,928 and 2,580 s of device
+loading for 77,773 iterations).
 With no rejected step and only two iterations a point a run would still take 12 to 19 minutes
 of one core. Fewer points need a looser step control, which moved t_acc by two steps or more in
 attempts 2, 4 and 5. Of the devices, 2,256 are in the 16 columns, 1,868 in the routed scrambler,
 320 in the decoder, 160 in the bench's buffers, 128 in the write drivers and 125 in the timer.
 Only the scrambler's port buffers and hold cells (532, 11%) are not part of the design's function.
 Twelve runs at the slow_cold floor would come to 150 to 225 core-minutes, and the other benches took
-about 160 core-minutes in run M, so ci_time is out of reach with this simulator too. Both items
+about 115 core-minutes in CI at commit a48b53c, so ci_time is out of reach with this simulator too. Both items
 stay on signoff/pending with their best figures.
 
 Model read closed before SO switched

@@ -147,6 +147,9 @@ runs are:
   HOME, on this machine's 8 cores. It builds the flow, the routed scrambler and the column's GDS,
   runs every test and then `signoff run` on both configurations. Every figure of the table comes
   from it unless the row names another run.
+- Run N: the same at commit a48b53c, which changed only documents and signoff/pending. Every
+  figure in spec/values.csv came out exactly as in run M. Only its run times differ, and the cost
+  figures below are its own.
 - Run I: the same at commit 4cfad2c, with the macro decks' step capped at 1 ns at every supply.
   Its macro_checkerboard stopped at sf_cold (design failure notes, "Macro run stopped on the
   routed scrambler at sf_cold"). Every bench other than the macro decks below 1.08 V gave the same
@@ -295,8 +298,9 @@ commit f6b1f26 with the first cut's settings. The macro's outputs cross VDD/2 be
 24 ps apart, so the move is within one step.
 
 A full macro run (36 periods) on the routed scrambler takes 61,924 to 78,675 Newton
-iterations and 2,305 to 2,944 s of one core, eight runs at once on 8 cores (run M;
-macro_checkerboard and macro_image print iterations and cpu_s). The runs below 1.08 V are the
+iterations and 1,753 to 2,259 s of one core, eight runs at once on 8 cores (run N;
+macro_checkerboard and macro_image print iterations and cpu_s). The same runs took 2,305 to
+2,944 s in run M, so the time per iteration moves by a quarter with the load on the machine. The runs below 1.08 V are the
 dearest, since their step is capped at 0.5 ns. On the unrouted netlist with a 1 ns cap a run took
 48,744 to 60,059 iterations and 1,278 to 1,764 s. The routed scrambler has 1,868 transistors
 against 1,128, and it raised both the iterations and the cost of each. Either way a run is over
@@ -308,13 +312,13 @@ of one core. A looser charge tolerance cut the iterations by a third but moved t
 time steps (0.6 to 0.8%), and a looser Newton voltage tolerance saved 6% without moving a figure.
 Neither is taken.
 
-CI on a clean clone (run M) took 1:43:13 on 8 cores and 39,018 s of CPU, 650 core-minutes,
-almost all of it in the benches; the twelve macro runs took 487 of them. It ended
-SIGNOFF PASS for the column and SIGNOFF PASS for sram16x16.
-On a 2-core machine the same work would take at least 325 minutes, over CI's 120
-minutes, so CI misses its budget of 45 minutes on 8 cores and 200 core-minutes. The item
-ci_time stays on signoff/pending. Run I, before the 0.5 ns cap, took 1:31:10 and 501
-core-minutes. The records (timing records, crossings, datasheet runs, scrambling records) are
+CI on a clean clone (run N) took 1:21:47 on 8 cores and 29,572 s of CPU, 493 core-minutes,
+almost all of it in the benches; the eleven macro runs of the two patterns took 375 of them. It
+ended SIGNOFF PASS for the column and SIGNOFF PASS for sram16x16. Run M took 1:43:13 and 650
+core-minutes for the same work. On a 2-core machine run N's work would take at least 246
+minutes, over CI's 120 minutes, so CI misses its budget of 45 minutes on 8 cores and 200
+core-minutes. The item ci_time stays on signoff/pending. Run I, before the 0.5 ns cap, took
+1:31:10 and 501 core-minutes. The records (timing records, crossings, datasheet runs, scrambling records) are
 make targets outside CI.
 
 ## Sign-off and tools
