@@ -251,9 +251,9 @@ of one core. Fewer points need a looser step control, which moved t_acc by two s
 attempts 2, 4 and 5. Of the devices, 2,256 are in the 16 columns, 1,868 in the routed scrambler,
 320 in the decoder, 160 in the bench's buffers, 128 in the write drivers and 125 in the timer.
 Only the scrambler's port buffers and hold cells (532, 11%) are not part of the design's function.
-Twelve runs at the slow_cold floor would come to 150 to 225 core-minutes, and the other benches took
-about 115 core-minutes in CI at commit a48b53c, so ci_time is out of reach with this simulator too. Both items
-stay on signoff/pending with their best figures.
+Twelve runs at the slow_cold floor would come to 150 to 225 core-minutes, and the other benches
+took about 115 core-minutes in CI at commit a48b53c, so ci_time is out of reach with this
+simulator too. Both items stay on signoff/pending with their best figures.
 
 Model read closed before SO switched
 ------------------------------------
