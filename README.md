@@ -300,8 +300,8 @@ commit f6b1f26 with the first cut's settings. The macro's outputs cross VDD/2 be
 A full macro run (36 periods) on the routed scrambler takes 61,924 to 78,675 Newton
 iterations and 1,753 to 2,259 s of one core, eight runs at once on 8 cores (run N;
 macro_checkerboard and macro_image print iterations and cpu_s). The same runs took 2,305 to
-2,944 s in run M, so the time per iteration moves by a quarter with the load on the machine. The runs below 1.08 V are the
-dearest, since their step is capped at 0.5 ns. On the unrouted netlist with a 1 ns cap a run took
+2,944 s in run M, so the time per iteration varied by about a quarter between the two CI runs.
+The runs below 1.08 V are the dearest, since their step is capped at 0.5 ns. On the unrouted netlist with a 1 ns cap a run took
 48,744 to 60,059 iterations and 1,278 to 1,764 s. The routed scrambler has 1,868 transistors
 against 1,128, and it raised both the iterations and the cost of each. Either way a run is over
 the budget of 10 minutes of one core. The item macro_cpu on signoff/pending carries it, and the
@@ -318,8 +318,8 @@ ended SIGNOFF PASS for the column and SIGNOFF PASS for sram16x16. Run M took 1:4
 core-minutes for the same work. On a 2-core machine run N's work would take at least 246
 minutes, over CI's 120 minutes, so CI misses its budget of 45 minutes on 8 cores and 200
 core-minutes. The item ci_time stays on signoff/pending. Run I, before the 0.5 ns cap, took
-1:31:10 and 501 core-minutes. The records (timing records, crossings, datasheet runs, scrambling records) are
-make targets outside CI.
+1:31:10 and 501 core-minutes. The records (timing records, crossings, datasheet runs,
+scrambling records) are make targets outside CI.
 
 ## Sign-off and tools
 
