@@ -1,6 +1,5 @@
 * 16-row column timing: read and write windows closed by the timer and its replica
-.param per={vdd < 1.08 ? 100n : 20n}
-.param tr={per/200}
+.include benches/clock.spice
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
 .csparam vsupply={vdd}

@@ -1,6 +1,5 @@
 * 64-row read access from CLK to the read XOR, worst stored pattern for a 0 and for a 1
-.param per={vdd < 1.08 ? 100n : 20n}
-.param tr={per/200}
+.include benches/clock.spice
 .param other=1
 .param itest={vdd < 1.08 ? 20u : 60u}
 .param test_current=0
@@ -139,7 +138,9 @@ XWIRE_ROWS rbl 0 cparasitic c=24.1f
 ITEST rbl 0 pwl(0 0 {test_start} 0 {test_start+20p} {test_current} {test_start+per/20} {test_current} {test_start+per/20+20p} 0)
 
 .save v(clk) v(q) v(so) v(rwl1) v(pch_b) v(rbl)
-.tran {tr} {4.4*per} 0 {per/200}
+* The run ends 30 ns after the last read starts, or one period at 20 ns, so the 64-row read at slow_cold
+* has finished and its precharge has returned.
+.tran {tr} {4*per + min(per, 30n)} 0 {per/200}
 
 .control
 set num_threads=1

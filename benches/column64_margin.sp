@@ -1,6 +1,5 @@
 * 64-row read bitline margins at the end of the read window, scrambled constant column
-.param per={vdd < 1.08 ? 100n : 20n}
-.param tr={per/200}
+.include benches/clock.spice
 .param stored_even=1 stored_odd=0
 .param rforce=1e12
 .csparam vhalf={vdd/2}

@@ -1,6 +1,5 @@
 * 16-row column: a stored 0 and a stored 1 read at SO, and the capacitance of the floating RBL
-.param per={vdd < 1.08 ? 100n : 20n}
-.param tr={per/200}
+.include benches/clock.spice
 .param itest={vdd < 1.08 ? 0.5u : 2u}
 
 * SUPPLIES

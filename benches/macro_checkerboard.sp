@@ -1,6 +1,5 @@
 * sram16x16 writes and reads back a checkerboard
-.param per={vdd < 1.08 ? 100n : 20n}
-.param tr={per/200}
+.include benches/clock.spice
 .include tests/cases/checkerboard.spice
 .include cells/sram16x16.spice
 

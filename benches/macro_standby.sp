@@ -1,6 +1,5 @@
 * sram16x16 standby current with the clock stopped after two writes
-.param per={vdd < 1.08 ? 100n : 20n}
-.param tr={per/200}
+.include benches/clock.spice
 .include cells/sram16x16.spice
 .include tests/cases/power_up.spice
 

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_BENCH = ROOT / "benches" / "column64_access.sp"
 OTHER_COLUMNS = ROOT / "benches" / "other_columns.spice"
+CLOCK = ROOT / "benches" / "clock.spice"
 MODEL_SOURCES = [ROOT / "model" / "column.sv", ROOT / "model" / "access_tb.sv"]
 
 ROWS = 16
@@ -379,8 +380,7 @@ def measure_path(setup):
                      f"v(xcol.xb{row}_qb)={{vdd*{1 if row == ACCESSED_ROW else 0}}}\n" for row in range(ROWS))
     deck = deck_start("start delay, read XOR and read window of the 64-row path", setup)
     deck += f""".include {OTHER_COLUMNS}
-.param per={{vdd < 1.08 ? 100n : 20n}}
-.param tr={{per/200}}
+.include {CLOCK}
 VDD vdd 0 {{vdd}}
 VBENCH vbench 0 {{vdd}}
 
