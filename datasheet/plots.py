@@ -6,7 +6,10 @@ import sys
 
 import numpy as np
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure.ngspice_text import NgspiceTextError, read_figures, read_table, read_text  # noqa: E402
+
+READ_VECTORS = ("time", "v(clk)", "v(rwl1)", "v(rbl)", "v(so)", "v(q)")    # as column64_access writes them
 
 
 class RunError(Exception):
@@ -31,13 +34,7 @@ def read_point(run_folder):
                 vdd = float(match.group(1))
     if vdd is None or temp is None:
         raise RunError(f"{deck} gives no supply or temperature")
-    figures = {}
-    with open(log) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return {"vdd": vdd, "temp": temp, "figures": figures}
+    return {"vdd": vdd, "temp": temp, "figures": read_figures(read_text(log), log)}
 
 
 def read_points(runs, bench, names):
@@ -48,9 +45,7 @@ def read_points(runs, bench, names):
     points = []
     for folder in folders:
         point = read_point(folder)
-        missing = [name for name in names if name not in point["figures"]]
-        if missing:
-            raise RunError(f"{folder} printed no {', '.join(missing)}")
+        point["figures"] = {name: point["figures"].number(name) for name in names}
         points.append(point)
     return points
 
@@ -116,15 +111,6 @@ def plot_standby(runs, png):
 
 
 # READ WAVEFORMS
-def read_table(path, columns):
-    if not os.path.isfile(path):
-        raise RunError(f"{path} is missing")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * columns:
-        raise RunError(f"{path} has {data.shape[1]} columns, {2 * columns} expected")
-    return data[:, 0], data[:, 1::2]
-
-
 def rising_crossings(time, signal, level):
     above = signal > level
     index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -140,7 +126,9 @@ def plot_read(run, png):
     figure, rows = pyplot.subplots(2, 1, figsize=(4.6, 4.2), dpi=100, sharex=True)
     for axes, (name, title) in zip(rows, (("read_zero.txt", "stored 0 under 63 ones"),
                                           ("read_one.txt", "stored 1 under 63 zeros"))):
-        time, values = read_table(os.path.join(run, name), len(signals))
+        table = read_table(os.path.join(run, name), READ_VECTORS)
+        time = table["time"]
+        values = np.column_stack([table[vector] for vector in READ_VECTORS[1:]])
         edges = rising_crossings(time, values[:, 0], 0.5 * values[:, 0].max())
         if len(edges) < 3:
             raise RunError(f"{name} has {len(edges)} rising clock edges, 3 expected")
@@ -226,7 +214,7 @@ def main():
     plot = {"access": plot_access, "standby": plot_standby, "read": plot_read, "vmin": plot_vmin}[args.plot]
     try:
         plot(args.source, args.png)
-    except (RunError, OSError, ValueError) as error:
+    except (RunError, NgspiceTextError, OSError, ValueError) as error:
         sys.exit(f"plots: {error}")
 
 

@@ -4,8 +4,12 @@ import json
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.ngspice_text import NgspiceTextError, read_rusage, read_table, read_text  # noqa: E402
 
 BITS = 16
 RESET_WORD = 0xFFFF
@@ -15,9 +19,6 @@ LOW = 0.2              # share of vdd that a 0 must stay under
 CLOCK_LEVEL_SLACK = 0.1
 OPERATIONS = ("idle", "write", "read")
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\d+)\s*$")
-CPU_SECONDS = re.compile(rf"(?m)^\s*Total analysis time \(seconds\)\s*=\s*({NUMBER})\s*$")
 IGNORED_IC = re.compile(r"(?m)^Warning : IC on non-existent node - (\S+), ignored")
 
 
@@ -58,48 +59,17 @@ def check_cycle(path, number, cycle):
 
 # WAVEFORMS
 
-def load_waveforms(path):
-    """Header names and rows of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path, errors="replace") as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not numbered:
-        raise MeasureError(f"{path}: empty")
-    names = [name.lower() for name in numbered[0][1]]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: the first column is {numbered[0][1][0]!r}, not time")
-    rows = []
-    for number, words in numbered[1:]:
-        if len(words) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(words)} values for {len(names)} columns")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not all numbers") from None
-        if not all(map(math.isfinite, row)):
-            raise MeasureError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
+def signals(path):
+    """Time, clock and Q (q0 first) of a wrdata file written with wr_singlescale and wr_vecnames."""
+    table = read_table(path)
+    scale = next(iter(table))
+    if scale != "time":
+        raise MeasureError(f"{path}: the first column is {scale!r}, not time")
+    time = table["time"]
+    if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return names, data
-
-
-def column(names, data, node, path="the waveforms"):
-    for name in (f"v({node})", node):
-        if name in names:
-            return data[:, names.index(name)]
-    raise MeasureError(f"{path}: no column v({node})")
-
-
-def signals(names, data, path="the waveforms"):
-    q = np.column_stack([column(names, data, f"q{bit}", path) for bit in range(BITS)])    # q0 first
-    return data[:, 0], column(names, data, "clk", path), q
+    q = np.column_stack([table.column(f"v(q{bit})") for bit in range(BITS)])
+    return time, table.column("v(clk)"), q
 
 
 # EDGES AND SAMPLES
@@ -215,22 +185,13 @@ def worst_access(times):
 # SOLVER FIGURES
 
 def solver_figures(path):
-    try:
-        with open(path, errors="replace") as stream:
-            text = stream.read()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     # ngspice only warns when an .ic names a node that the netlist lacks, and the cell then starts
     # wherever the operating point leaves it, so the bench would no longer write over the opposite value.
     ignored = IGNORED_IC.findall(text)
     if ignored:
         raise MeasureError(f"{path}: {len(ignored)} initial conditions on missing nodes, the first {ignored[0]}")
-    iterations, seconds = ITERATIONS.findall(text), CPU_SECONDS.findall(text)
-    if not iterations:
-        raise MeasureError(f"{path}: no 'Transient iterations' line; the deck needs rusage all")
-    if not seconds:
-        raise MeasureError(f"{path}: no 'Total analysis time' line; the deck needs rusage all")
-    return int(iterations[-1]), float(seconds[-1])
+    return read_rusage(text, path)
 
 
 # MEASURE
@@ -239,8 +200,7 @@ def measure(case_path, q_path, log_path, vdd):
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasureError(f"vdd {vdd} is not a positive voltage")
     cycles = load_case(case_path)["cycles"]
-    names, data = load_waveforms(q_path)
-    time, clock, q = signals(names, data, q_path)
+    time, clock, q = signals(q_path)
 
     # Stop on a clock that swings to another supply than --vdd, because every rail limit is taken from --vdd.
     if abs(clock.max() - vdd) > CLOCK_LEVEL_SLACK * vdd:
@@ -270,7 +230,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         figures = measure(arguments.case, arguments.waveforms, arguments.log, arguments.vdd)
-    except MeasureError as error:
+    except (MeasureError, NgspiceTextError) as error:
         print(f"macro.py: {error}", file=sys.stderr)
         return 1
     print(f"errors = {figures['errors']}")

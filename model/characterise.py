@@ -11,6 +11,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.ngspice_text import NgspiceTextError, read_figures, read_table  # noqa: E402
+
 REFERENCE_BENCH = ROOT / "benches" / "column64_access.sp"
 OTHER_COLUMNS = ROOT / "benches" / "other_columns.spice"
 CLOCK = ROOT / "benches" / "clock.spice"
@@ -21,7 +24,6 @@ ACCESSED_ROW = 1
 TABLE_STEPS = 40
 TRIP_STEP_V = 0.25e-3
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 NGSPICE_FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|doAnalyses:|[Tt]imestep too small|"
                              r"simulation\(s\) aborted|interrupted due to error|no such (vector|command)|"
@@ -63,58 +65,6 @@ def crossing(time, value, level, edge, after=None):
             return float(moment)
     where = "" if after is None else f" after {after:.6g}"
     raise CharacterisationError(f"no {edge} through {level:.6g}{where}")
-
-
-def read_table(path):
-    """The columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CharacterisationError(f"{path}: {error.strerror}") from None
-    if len(lines) < 3:
-        raise CharacterisationError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise CharacterisationError(f"{path}: a data row is not all numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise CharacterisationError(f"{path}: rows do not match the {len(names)} named columns")
-    if not np.all(np.isfinite(data)):
-        raise CharacterisationError(f"{path}: a value is not finite")
-    return {name: data[:, column] for column, name in enumerate(names)}
-
-
-def column(table, name, path="table"):
-    for key, values in table.items():
-        if key.lower() == name.lower():
-            return values
-    raise CharacterisationError(f"{path}: no column {name}")
-
-
-def read_figures(text):
-    """Every 'name = number' line, the last one winning."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        figures[match.group(1).lower()] = value
-    return figures
-
-
-def figure(figures, name, source):
-    if name not in figures:
-        raise CharacterisationError(f"{source}: no {name}")
-    value = figures[name]
-    if not math.isfinite(value):
-        raise CharacterisationError(f"{source}: {name} is {value}")
-    return value
 
 
 # CURRENT TABLE
@@ -263,12 +213,12 @@ def measure_currents(setup):
 
     sweep = read_table(setup.folder / "currents.txt")
     names = ["i(vam_idle_zero)", "i(vam_idle_one)", "i(vam_read_zero)", "i(vam_read_one)", "i(vam_port_one)"]
-    voltage = column(sweep, "v-sweep", "currents.txt")
-    table = current_table(voltage, *(column(sweep, name, "currents.txt") for name in names))
+    voltage = sweep.column("v-sweep")
+    table = current_table(voltage, *(sweep.column(name) for name in names))
     check_table(table, vdd)
 
-    port_zero = column(sweep, "i(vam_port_zero)", "currents.txt")
-    rough = crossing(voltage, column(sweep, "v(so_idle_one)", "currents.txt"), vdd / 2, "rise")
+    port_zero = sweep.column("i(vam_port_zero)")
+    rough = crossing(voltage, sweep.column("v(so_idle_one)"), vdd / 2, "rise")
     return table, measure_trip(setup, rough - vdd / TABLE_STEPS, rough + vdd / TABLE_STEPS), port_zero
 
 
@@ -280,7 +230,7 @@ def measure_trip(setup, low, high):
     deck += control(f"dc VBL {low} {high} {TRIP_STEP_V}", "trip.txt v(so)")
     run_ngspice(deck, "trip", setup.folder)
     trip = read_table(setup.folder / "trip.txt")
-    return crossing(column(trip, "v-sweep", "trip.txt"), column(trip, "v(so)", "trip.txt"), setup.vdd / 2, "rise")
+    return crossing(trip.column("v-sweep"), trip.column("v(so)"), setup.vdd / 2, "rise")
 
 
 # CAPACITANCE
@@ -307,11 +257,11 @@ def measure_capacitance(setup, v_trip):
     deck += control(f"tran 1p {stop} 0 10p", "capacitance.txt v(rbl16) v(rbl64)")
     run_ngspice(deck, "capacitance", setup.folder)
     wave = read_table(setup.folder / "capacitance.txt")
-    time = column(wave, "time", "capacitance.txt")
+    time = wave.column("time")
     high = 0.95 * vdd
     capacitance = {}
     for rows, node in ((ROWS, "v(rbl16)"), (ROWS + ports, "v(rbl64)")):
-        values = column(wave, node, "capacitance.txt")
+        values = wave.column(node)
         interval = crossing(time, values, v_trip, "fall") - crossing(time, values, high, "fall")
         capacitance[rows] = current * interval / (high - v_trip)
     return capacitance, ports
@@ -354,7 +304,7 @@ def measure_buffer(setup, v_trip, slope):
     deck += control(f"tran 1p {stop} 0 {ramp / 100}", "buffer.txt v(rbl) v(sae) v(so)")
     run_ngspice(deck, "buffer", setup.folder)
     wave = read_table(setup.folder / "buffer.txt")
-    return buffer_delays({name: column(wave, name, "buffer.txt") for name in ("time", "v(rbl)", "v(sae)", "v(so)")},
+    return buffer_delays({name: wave.column(name) for name in ("time", "v(rbl)", "v(sae)", "v(so)")},
                          vdd, v_trip, t_fall, t_restore)
 
 
@@ -426,7 +376,7 @@ VQB_OTHER qb_other 0 0
     deck += control("run", "path.txt v(clk) v(rwl0) v(rwl1) v(sae) v(so) v(q)")
     run_ngspice(deck, "path", setup.folder)
     wave = read_table(setup.folder / "path.txt")
-    return path_delays({name: column(wave, name, "path.txt") for name in
+    return path_delays({name: wave.column(name) for name in
                         ("time", "v(clk)", "v(rwl0)", "v(rwl1)", "v(sae)", "v(so)", "v(q)")}, setup.vdd)
 
 
@@ -489,10 +439,10 @@ def reference_deck(setup):
 
 def measure_reference(setup):
     text = run_ngspice(reference_deck(setup), "reference", setup.folder)
-    figures = read_figures(text)
+    figures = read_figures(text, setup.folder / "reference.log")
     names = ["t_access_ns", "t_access_zero_ns", "t_access_one_ns", "t_rwl_so_ns", "t_rwl_so_zero_ns",
              "t_rwl_so_one_ns", "rbl_cap_ff"]
-    return {name: figure(figures, name, "reference") for name in names}
+    return {name: figures.number(name) for name in names}
 
 
 # MODEL IN ICARUS
@@ -506,11 +456,12 @@ def run_model(setup):
     if result.returncode != 0:
         raise CharacterisationError(f"iverilog failed, see {compile_log}")
     result = subprocess.run(["vvp", "-n", str(binary)], cwd=setup.folder, capture_output=True, text=True)
-    (setup.folder / "access_tb.log").write_text(result.stdout + result.stderr)
+    log = setup.folder / "access_tb.log"
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise CharacterisationError(f"the model bench failed, see {setup.folder / 'access_tb.log'}")
-    figures = read_figures(result.stdout)
-    return {name: figure(figures, name, "access_tb") for name in ("rwl_so_zero_ns", "rwl_so_one_ns")}
+        raise CharacterisationError(f"the model bench failed, see {log}")
+    figures = read_figures(result.stdout, log)
+    return {name: figures.number(name) for name in ("rwl_so_zero_ns", "rwl_so_one_ns")}
 
 
 # SETUP
@@ -555,7 +506,7 @@ def main(argv=None):
         path = measure_path(setup)
         write_parameters(setup.folder / "column_parameters.txt", setup, table, c_fixed, c_row, v_trip,
                          1e9 * t_buf_fall, 1e9 * t_buf_rise, path["window_ns"])
-        (setup.folder / "window.txt").write_text(f"window_ns {path['window_ns']:.6g}\n")
+        (setup.folder / "window.txt").write_text(f"window_ns = {path['window_ns']:.6g}\n")
 
         figures = {
             "c_bl_16_ff": 1e15 * capacitance[ROWS],
@@ -596,7 +547,7 @@ def main(argv=None):
                 "access_error_pct": error_pct(model_access, reference["t_access_ns"]),
                 "rwl_so_error_pct": error_pct(model_rwl_so, reference["t_rwl_so_ns"]),
             })
-    except CharacterisationError as error:
+    except (CharacterisationError, NgspiceTextError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 

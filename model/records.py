@@ -1,12 +1,13 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=?\s*(\S+)\s*$")
+sys.path.insert(0, ROOT)
+from measure.ngspice_text import NgspiceTextError, read_figures, read_text  # noqa: E402
+
 MODES = ("scrambled", "unscrambled")
 VALUES = (1, 0)
 MARGIN_MV = 100     # the specification's read margin for either stored value
@@ -14,26 +15,6 @@ MARGIN_MV = 100     # the specification's read margin for either stored value
 
 class RecordError(Exception):
     pass
-
-
-def read_figures(text, source):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    if not figures:
-        raise RecordError(f"{source} printed no figure")
-    return figures
-
-
-def number(figures, name, source):
-    if name not in figures:
-        raise RecordError(f"{source} printed no {name}")
-    try:
-        return float(figures[name])
-    except ValueError:
-        raise RecordError(f"{source}: {name} = {figures[name]} is not a number") from None
 
 
 def read_parameters(path):
@@ -84,8 +65,8 @@ def run_margins(parameter_file, rows, window_ns, folder, name=None):
     margins = {}
     for mode in MODES:
         for value in VALUES:
-            margins[(mode, value)] = number(figures, f"{mode}_{value}_margin_mv", source)
-            margins[(mode, value, "rbl")] = number(figures, f"{mode}_{value}_rbl_v", source)
+            margins[(mode, value)] = figures.number(f"{mode}_{value}_margin_mv")
+            margins[(mode, value, "rbl")] = figures.number(f"{mode}_{value}_rbl_v")
     return margins
 
 
@@ -126,10 +107,7 @@ def main(argv=None):
             parameter_file = os.path.abspath(os.path.join(run, "column_parameters.txt"))
             parameters = read_parameters(parameter_file)
             window_file = os.path.join(run, "window.txt")
-            if not os.path.isfile(window_file):
-                raise RecordError(f"{window_file} is missing")
-            with open(window_file) as handle:
-                window_64 = number(read_figures(handle.read(), window_file), "window_ns", window_file)
+            window_64 = read_figures(read_text(window_file), window_file).number("window_ns")
             for rows in rows_list:
                 runs.append((parameters["vdd"], rows, scaled_window(window_64, parameters, rows), parameter_file))
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -138,7 +116,7 @@ def main(argv=None):
                        for supply, rows, window, parameter_file in runs]
             table = [(supply, rows, window, future.result())
                      for (supply, rows, window, _), future in zip(runs, futures)]
-    except RecordError as error:
+    except (RecordError, NgspiceTextError) as error:
         print(f"records.py: {error}", file=sys.stderr)
         return 1
 

@@ -62,49 +62,6 @@ def test_bad_waveforms_fail(time, value):
         characterise.crossing(time, value, 0.5, "rise")
 
 
-# WRDATA FILES AND FIGURES
-
-def test_table_is_read_by_name(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text(" time v(so) \n 0.0 1.2\n 1e-9 0.6\n 2e-9 0.0\n")
-    table = characterise.read_table(path)
-    assert list(characterise.column(table, "V(SO)")) == [1.2, 0.6, 0.0]
-    with pytest.raises(Error, match="no column v\\(q\\)"):
-        characterise.column(table, "v(q)")
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " time v(so)\n 0 1.2\n",
-    " time v(so)\n 0 1.2\n 1e-9 abc\n",
-    " time v(so)\n 0 1.2\n 1e-9\n",
-    " time v(so)\n 0 1.2\n 1e-9 nan\n",
-])
-def test_garbled_table_fails(tmp_path, text):
-    path = tmp_path / "wave.txt"
-    path.write_text(text)
-    with pytest.raises(Error):
-        characterise.read_table(path)
-
-
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(Error, match="wave.txt"):
-        characterise.read_table(tmp_path / "wave.txt")
-
-
-def test_figures_from_a_log():
-    log = "clock_zero          =  6.014600e-08\nt_access_ns = 3.8594\nnote = high\nt_access_ns = 3.9\n"
-    figures = characterise.read_figures(log)
-    assert figures["clock_zero"] == pytest.approx(6.0146e-8)
-    assert characterise.figure(figures, "t_access_ns", "log") == pytest.approx(3.9)
-    with pytest.raises(Error, match="no note"):
-        characterise.figure(figures, "note", "log")
-    with pytest.raises(Error, match="no t_rwl_so_ns"):
-        characterise.figure(figures, "t_rwl_so_ns", "log")
-    with pytest.raises(Error, match="nan"):
-        characterise.figure(characterise.read_figures("t_access_ns = nan\n"), "t_access_ns", "log")
-
-
 # CURRENT TABLE
 
 def cell_currents(voltage):

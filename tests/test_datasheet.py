@@ -69,7 +69,7 @@ def test_point_of_a_run(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     write_run(tmp_path / "spec" / "standby_split" / "a", "idd_logic_na = 3\n")
-    with pytest.raises(plots.RunError, match="printed no idd_na"):
+    with pytest.raises(plots.NgspiceTextError, match="printed no idd_na"):
         plots.read_points(str(tmp_path), "standby_split", ["idd_na"])
 
 

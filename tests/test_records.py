@@ -87,9 +87,11 @@ def test_missing_file_fails(tmp_path):
         records.read_parameters(str(tmp_path / "absent.txt"))
 
 
-def test_missing_figure_fails():
-    with pytest.raises(records.RecordError, match="no window_ns"):
-        records.number(records.read_figures("c_bl_ff = 52", "run"), "window_ns", "run")
+def test_window_without_its_figure_line_fails(tmp_path, capsys):
+    write(tmp_path, PARAMETERS)
+    write(tmp_path, "window_ns 3.4\n", "window.txt")
+    assert records.main([str(tmp_path), "-o", str(tmp_path / "records.txt")]) == 1
+    assert "window.txt printed no window_ns" in capsys.readouterr().err
 
 
 # MODEL
