@@ -52,7 +52,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the macro writing and reading a checkerboard at the typical corner
-macro: logic
+macro: logic gds
 	signoff sim signoff/sram16x16.toml macro_checkerboard --corner typical
 
 # column16_timing with mismatch at slow_cold and sf_cold, recorded in build/timing_records.txt
@@ -96,16 +96,17 @@ layout-png: gds
 # A run that misses a row still leaves its figures, so signoff's exit status is dropped and
 # crossings/table.py fails instead on any figure that a run did not print. Two at a time:
 # make -j2 crossings.
-CROSSING_BENCHES := column_read column16_timing column64_access column64_margin
+CROSSING_BENCHES := column_read column16_timing column64_access column64_margin column64_unscrambled
 CROSSING_POINTS  := slow_cold slow_cold_1v32 fast_hot_0v75
 REPLICA_POINTS   := $(CROSSING_POINTS) sf_cold
 
-config_column_read         := signoff/column.toml
-config_column16_timing     := signoff/sram16x16.toml
-config_column64_access     := signoff/sram16x16.toml
-config_column64_margin     := signoff/sram16x16.toml
-config_column16_timing_mim := crossings/replica_mim.toml
-config_replica_capacitance := crossings/replica_mim.toml
+config_column_read          := signoff/column.toml
+config_column16_timing      := signoff/sram16x16.toml
+config_column64_access      := signoff/sram16x16.toml
+config_column64_margin      := signoff/sram16x16.toml
+config_column64_unscrambled := datasheet/records.toml
+config_column16_timing_mim  := crossings/replica_mim.toml
+config_replica_capacitance  := crossings/replica_mim.toml
 
 point_slow_cold      := --corner slow_cold
 point_slow_cold_1v32 := --corner slow_cold --at vdd=1.32
@@ -123,7 +124,7 @@ crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_RUNS)))
 # The product's own replica load goes through the same capacitance bench by its schematic.
 build/crossings/replica_capacitance_mos.%.txt: CROSSING_DEFINE := -D load=cells/replica_load.spice
 
-CROSSING_INPUTS := $(wildcard cells/*.spice benches/*.sp signoff/*.toml crossings/*.spice crossings/*.sp crossings/*.toml) \
+CROSSING_INPUTS := $(wildcard cells/*.spice benches/*.sp benches/*.spice signoff/*.toml crossings/*.spice crossings/*.sp crossings/*.toml) \
   layout/column.py
 
 build/crossings/%.txt: $(CROSSING_INPUTS) | logic gds
@@ -176,6 +177,20 @@ build/records/model_%.txt: model/characterise.py | logic gds
 scrambling-records: $(foreach supply,$(SCRAMBLING_SUPPLIES),build/records/model_$(supply).txt)
 	$(PYTHON) model/records.py --rows $(SCRAMBLING_ROWS) -j $(RECORD_JOBS) -o build/records/scrambling.txt \
 	  $(foreach supply,$(SCRAMBLING_SUPPLIES),$(wildcard build/records/model_$(supply)/spec/model/*))
+
+# UNSCRAMBLED RECORDS
+# column64_margin's rows beside the same column unscrambled, at fast_hot, 0.75 V, 0 C and 85 C. The
+# unscrambled deck keeps the scrambled deck's devices in the same order, so each sample draws the
+# same mismatch in both. About 50 core-minutes for 30 samples.
+UNSCRAMBLED_SAMPLES ?= 30
+
+.PHONY: unscrambled-records
+
+unscrambled-records: logic gds
+	@mkdir -p build/records
+	signoff sim datasheet/records.toml column64_unscrambled --corner fast_hot --at vdd=0.75 --at temp=0,85 \
+	  --samples $(UNSCRAMBLED_SAMPLES) -j $(RECORD_JOBS) --out build/records/unscrambled > build/records/unscrambled.txt 2>&1
+	cat build/records/unscrambled.txt
 
 # One transistor run of the bitline where the records put the largest gain, 1024 rows at 0.45 V,
 # ff, 85 C, over the window that the records scale for 1024 rows (about 2 minutes of one core).

@@ -10,7 +10,8 @@ FIGURES = {
                         "write_held", "start_slack_ns", "replica_idle_droop_mv"),
     "column64_access": ("t_access_ns", "t_access_zero_ns", "t_access_one_ns", "t_rwl_so_ns", "rbl_cap_ff"),
     "column64_margin": ("margin_one_mv", "margin_zero_mv", "trip_mv", "droop_mv", "window_ns",
-                        "margin_one_plain_mv", "margin_zero_plain_mv", "margin_one_60ns_mv"),
+                        "margin_one_60ns_mv"),
+    "column64_unscrambled": ("margin_one_plain_mv", "margin_zero_plain_mv", "trip_mv"),
     "replica_capacitance": ("c_unit_ff", "c_half_ff", "c_full_ff"),
 }
 
