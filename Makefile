@@ -3,6 +3,7 @@ FLOW_HOME  ?= /opt/orfs/flow
 STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_CDL   := $(STDCELL)/cdl/sg13g2_stdcell.cdl
+CELL_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON     ?= python3
 
 # Subcircuit port order (Verilog port names; buses go MSB first, then VDD VSS).
@@ -31,11 +32,20 @@ $(FLOW_RESULTS)/6_final.cdl: $(FLOW_RESULTS)/6_final.odb
 	$(ORFS) $@ > $(FLOW_WORK)/cdl.log 2>&1 || { tail -20 $(FLOW_WORK)/cdl.log; exit 1; }
 
 # ROUTED SCRAMBLER
-logic: build/scrambler.spice
+logic: build/scrambler.spice build/clock_path.spice
 
 build/scrambler.spice: $(FLOW_RESULTS)/6_final.cdl flow/cdl_spice.py
 	$(PYTHON) flow/cdl_spice.py $< $(CELL_CDL) $(CELL_SPICE) --spef $(FLOW_RESULTS)/6_final.spef \
 	  --top scrambler --ports "$(SCRAMBLER_PORTS)" -o $@
+
+# The clock tree of the routed scrambler up to the registers that column16_timing drives, with their
+# output buffers. The other flip-flops on the leaves become capacitors of their typical Liberty pin
+# capacitance, since as cells they would add 512 transistors to a deck that CI runs 60 times.
+CLOCK_PATH_OUTPUTS := a_q3 a_q2 a_q1 a_q0 rd wr wd0
+
+build/clock_path.spice: build/scrambler.spice flow/clock_path.py flow/cdl_spice.py
+	$(PYTHON) flow/clock_path.py $< $(CELL_SPICE) $(CELL_LIB) --top scrambler --clock CLK \
+	  --outputs "$(CLOCK_PATH_OUTPUTS)" -o $@
 
 # The scrambler around 16 column models in Icarus. signoff runs it with LOGIC_DIR set to its
 # run folder. The column parameter file is a macro, since Icarus can't pass a string parameter on.
@@ -123,8 +133,9 @@ crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_RUNS)))
 # The product's own replica load goes through the same capacitance bench by its schematic.
 build/crossings/replica_capacitance_mos.%.txt: CROSSING_DEFINE := -D load=cells/replica_load.spice
 
+# column16_timing also includes the clock path that make logic cuts out of the routed scrambler.
 CROSSING_INPUTS := $(wildcard cells/*.spice benches/*.sp signoff/*.toml crossings/*.spice crossings/*.sp crossings/*.toml) \
-  layout/column.py
+  layout/column.py build/clock_path.spice
 
 build/crossings/%.txt: $(CROSSING_INPUTS) | logic gds
 	@mkdir -p build/crossings

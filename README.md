@@ -107,8 +107,12 @@ own latency. The settings that differ from the platform's are:
 flow/cdl_spice.py turns it into build/scrambler.spice. The subcircuit keeps the port order of
 cells/sram16x16.spice, each cell's pins follow the kit SPICE (today the same order as its CDL),
 and each routed net gets its total capacitance from the flow's SPEF as one kit cparasitic to
-VSS. The macro benches simulate this netlist. column16_timing copies only its clock path,
-because the whole scrambler made that deck 4.6 times slower.
+VSS. The macro benches simulate this netlist. column16_timing simulates only its clock path,
+because the whole scrambler made that deck 4.6 times slower. `make logic` also cuts that path out
+of build/scrambler.spice with flow/clock_path.py: the tree buffers from CLK, the registers of
+a_q3 to a_q0, rd, wr and wd0 with their output buffers, and each of these nets' capacitance, into
+build/clock_path.spice. The other cells' pins on these nets become capacitors of their pin
+capacitance in the typical Liberty, so the other 16 flip-flops are not simulated.
 
 | Routed scrambler | Value |
 |---|---|
