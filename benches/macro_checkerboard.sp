@@ -3,6 +3,11 @@
 .include tests/cases/checkerboard.spice
 .include cells/sram16x16.spice
 
+* TOLERANCE
+* This deck judges errors alone, so it takes a charge tolerance of 0.5 fC against the
+* configuration's 0.1 fC, which thins the time points that the truncation test keeps.
+.option chgtol=5e-16
+
 * SUPPLIES
 * The bench's own buffers and loads run from their own source, so VDD carries the macro alone.
 VDD vdd 0 {vdd}
