@@ -74,7 +74,7 @@ Operating conditions
    * - junction temperature
      - 0 C to 85 C
    * - clock period
-     - at least 20 ns from 1.08 V, at least 100 ns below 1.08 V
+     - at least 40 ns from 0.75 V to 1.08 V, at least 20 ns from 1.08 V to 1.32 V, no maximum
    * - clock phases
      - each at least 40% of the period
    * - reset
@@ -112,9 +112,9 @@ with its 64-row replica load.
    * - clock period in the benches
      - 20 ns
      - 20 ns
-     - 100 ns
-     - 100 ns
-     - 100 ns
+     - 40 ns
+     - 40 ns
+     - 40 ns
    * - macro t_acc, checkerboard
      - 3.42 ns
      - 2.89 ns

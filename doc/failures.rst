@@ -324,3 +324,183 @@ then ran through 500 ns in 6,764 iterations, against 12,842 to reach the stop be
 clean clone of commit d91f477 every macro run then went through with zero errors, at 61,924 to
 78,675 iterations and 2,305 to 2,944 s of one core; at sf_cold the checkerboard gave t_acc
 10.90 ns.
+
+Scrambler netlist trimmed at the cost of hold slack
+---------------------------------------------------
+
+*Failed:* every trim of the routed scrambler's port buffers and hold cells that we tried lowered
+some pin's setup or hold slack below the first release's (setup 7.4669 / 7.7823 ns, hold 0.3137
+/ 0.1321 ns at the slow / fast Liberty), so none was taken. Each variant was a full flow run
+(`make flow logic` with one thread) on a copy of commit ede7e5f, with the clock, the port delays,
+the derate and the hold margin unchanged, and each was timed by flow/report.py and, endpoint by
+endpoint, at all 84 register and output pins at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 12 16 16
+
+   * - Variant
+     - Cells
+     - Transistors
+     - Setup slow / fast (ns)
+     - Hold slow / fast (ns)
+   * - first release
+     - 216
+     - 1,868
+     - 7.4669 / 7.7823
+     - 0.3137 / 0.1321
+   * - after the hold repair, remove the output buffers fed straight from a register, the input
+       buffers behind a hold cell and the hold cells that later repairs made redundant, each
+       kept only if every path through it stays 20 ps above the worst slack, then place again
+     - 171
+     - 1,672
+     - 7.4669 / 7.7823
+     - 0.3107 / 0.1309
+   * - the same removal after detailed placement
+     - 171
+     - 1,672
+     - 7.4669 / 7.7823
+     - 0.3104 / 0.1307
+   * - the same, hold-side removals only (output buffers kept)
+     - 193
+     - 1,760
+     - 7.4667 / 7.7822
+     - 0.3185 / 0.1339
+   * - the stock flow with input port buffers only (``BUFFER_PORTS_ARGS = -inputs``)
+     - 177
+     - 1,708
+     - 7.5441 / 7.8144
+     - 0.2636 / 0.1111
+
+*Cause:* in the first three variants the paths that lost slack were not touched. The address
+registers' hold fell by 1.2 to 3.3 ps because the CLK input net was routed a little differently,
+and SO[2] to Q[2] lost 0.2 ps of setup the same way. Without output buffers the SO to Q paths are
+shorter, so the fourth variant lowered hold at every Q pin to 0.111 ns at the fast corner. Earlier,
+leaving out all port buffers (DONT_BUFFER_PORTS) made hold repair add 56 delay cells.
+
+*Fix:* none taken. The removal after detailed placement would save 196 transistors and, by the
+kit's typical Liberty leakage summed over the removed cells, about 2 nA of the 16.1 nA that the
+routed logic draws at 27 C (an estimate, no transistor run). Routing moves untouched paths by a
+few ps, so such a trim can only be taken against a stated tolerance for that variation, which
+the sleep mode of a later stage may make moot.
+
+Macro decks reject a quarter of their time points
+-------------------------------------------------
+
+*Failed:* at every corner 22 to 27% of the macro decks' time points were rejected, and each
+rejected point cost Newton iterations like an accepted one (run N, "Macro run over its CPU
+budget").
+
+*Cause:* the truncation test, not Newton failure. We cut macro_checkerboard to 10 periods (idle,
+three writes, three reads, idle) with the header, options and includes of signoff's run.sp, and
+ran it by hand at typical, slow_cold and fast_hot (extracted column, routed scrambler, 40 ns below
+1.08 V). ngspice raises any itl4 below 100 to 100, so itl4 40 gave exactly the base counts, and
+the iteration counts leave room for at most 7% of the rejections to be Newton failures. With
+trtol 1e3 the rejections fell from 1,007 to 35, the steps grew to the cap at about 34 iterations a
+point, and the run stopped with "Timestep too small" at 122.6 ns. After each accepted point the
+step may double, and the charge test of the many devices holding 0.1 to 1 fC then fails at the
+start of the next switching event, so the rejections follow the events of a period rather than
+one node. An estimate of each node's truncation error from its saved voltages (ngspice tests
+device charges, so this is only a pointer) put the limiting node in the scrambler's flip-flops
+and buffers at 52% of the points, in the timer at 28% and in the columns at 5%. Trapezoidal
+ringing at the PSP gate-resistance nodes is present, but a copy of the kit without gate
+resistance changed the counts by 0.1%, and gear integration kept the same rejected share.
+
+.. list-table:: Cut deck, 8 clock edges, against the base settings at the same corner
+   :header-rows: 1
+   :widths: 14 26 14 12 12 22
+
+   * - Corner
+     - Setting
+     - Iterations
+     - Rejected
+     - Errors
+     - t_acc / t_qh
+   * - typical
+     - base (chgtol 1e-16)
+     - 14,020
+     - 26%
+     - 0
+     - 3.4189 / 0.5519 ns
+   * - typical
+     - itl4 40
+     - 14,020
+     - 26%
+     - 0
+     - unchanged
+   * - typical
+     - method gear
+     - 22,093
+     - 29%
+     - 0
+     - +0.00% / +0.11%
+   * - typical
+     - xmu 0.3
+     - 15,191
+     - 29%
+     - 0
+     - -1.01% / -1.52%
+   * - typical
+     - trtol 10
+     - 12,255
+     - 26%
+     - 0
+     - +0.21% / -0.02%
+   * - typical
+     - chgtol 3e-16
+     - 11,758
+     - 26%
+     - 0
+     - +0.10% / +0.13%
+   * - typical
+     - chgtol 5e-16
+     - 10,901
+     - 26%
+     - 0
+     - +0.33% / +0.13%
+   * - typical
+     - chgtol 1e-15
+     - 9,419
+     - 25%
+     - 0
+     - +1.06% / +0.36%
+   * - slow_cold
+     - base
+     - 14,016
+     - 26%
+     - 0
+     - 16.0374 / 3.8008 ns
+   * - slow_cold
+     - chgtol 3e-16
+     - 11,222
+     - 24%
+     - 0
+     - +0.19% / +0.24%
+   * - slow_cold
+     - chgtol 5e-16
+     - 10,045
+     - 23%
+     - 0
+     - +0.16% / +0.32%
+   * - fast_hot
+     - base
+     - 13,276
+     - 27%
+     - 0
+     - 2.8934 / 0.3820 ns
+   * - fast_hot
+     - chgtol 3e-16
+     - 11,214
+     - 26%
+     - 0
+     - +0.20% / +0.18%
+   * - fast_hot
+     - chgtol 5e-16
+     - 10,369
+     - 27%
+     - 0
+     - +0.15% / +0.21%
+
+*Fix:* no node was mended, since nothing pointed at a floating node. The lever is the charge
+tolerance, which thins the points but leaves the rejected share as it is. Gear and xmu damping
+cost more iterations. The full-deck comparison of a looser charge tolerance is in the next entry.

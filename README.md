@@ -47,98 +47,6 @@ and the read bitline of the 48 schematic rows in the 64-row benches) are kit cap
 values come from the drawn column, either its extracted figures per row and per cell or its pitch
 at a Metal3 capacitance per micron. Each says where its value comes from.
 
-## Interface
-
-| Pin | Direction | Meaning |
-|---|---|---|
-| CLK | in | a rising edge starts an access |
-| CE | in | access enable, sampled on CLK rising |
-| WE | in | 1 write, 0 read, sampled on CLK rising |
-| A3..A0 | in | word address |
-| D15..D0 | in | write data, sampled on CLK rising |
-| Q15..Q0 | out | read data, valid t_acc after the rising edge of a read and held until shortly after the rising edge of the next read; FFFF after reset |
-| RST_N | in | asynchronous reset of the interface registers and the timer, active low |
-| VDD, VSS | supply | 0.75 V to 1.32 V |
-
-The clock period must be at least 20 ns from 1.08 V and at least 100 ns below 1.08 V, with both
-phases at least 40% of the period. Every access is timed inside the macro, so the clock sets no
-upper bound on any internal window.
-
-## Layout
-
-The read column is drawn by layout/column.py, a script on KLayout's Python API that places the
-kit's sg13_lv_nmos and sg13_lv_pmos PCells and wires them under the ordinary logic rules. The 16 bit
-cells are mirrored in pairs about shared supply rails, with the RBL precharge and the sense buffer
-at the foot of the column. `make gds` builds build/gds/column.gds from the script, and
-`make layout-png` draws doc/column_layout.png with scripts/layout_png.py.
-
-| Figure | Value |
-|---|---|
-| bit cell pitch | 4.55 um x 2.82 um, 12.83 um2 |
-| column, 16 cells with precharge and sense buffer | 4.71 um x 53.14 um bounding box, 250.3 um2 |
-| RBL wire, extracted | 0.50 fF a row (0.51 fF estimated before drawing) |
-| WWL and RWL wire, extracted | 1.40 fF and 1.03 fF a cell (0.64 fF estimated) |
-
-signoff/column.toml holds the column alone under DRC, LVS and capacitance extraction, with
-the bench benches/column_read.sp at typical, slow_cold and fast_hot. In signoff/sram16x16.toml the
-column has its layout and `parasitics = "c"`, so signoff extracts it and every bench of the macro
-runs on 16 extracted columns with the rest schematic.
-
-![column layout](doc/column_layout.png)
-
-## Flow
-
-The scrambler is the only logic in the macro. `make flow` takes rtl/scrambler.sv through the
-stock OpenROAD flow scripts for ihp-sg13g2 (flow/config.mk), read by Yosys's slang front end,
-with a 20 ns clock on CLK (flow/constraint.sdc). The flow repairs and times at two corners, the
-kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. Inputs and outputs each get 30% of
-the period, and their minimum delays are 0, so the registers hold at the pins against the tree's
-own latency. The settings that differ from the platform's are:
-
-- routing tracks on the cells' grid (0.48 um across, 0.42 um up, Metal1 to Metal5) and a
-  global-routing layer adjustment of 0.3,
-- clusters of at most 8 clock sinks and a tree buffer every 100 um at most, because Liberty's
-  fanout limit of 8 holds on the clock net too,
-- timing repair after the tree in flow/post_cts.tcl, with the SDC read again on the propagated
-  clock and a hold margin of 0.1 ns, in place of the flow's own repair,
-- fill cells without decaps.
-
-`make logic` writes the routed database as CDL against the kit's cell CDL, without fillers, and
-flow/cdl_spice.py turns it into build/scrambler.spice. The subcircuit keeps the port order of
-cells/sram16x16.spice, each cell's pins follow the kit SPICE (today the same order as its CDL),
-and each routed net gets its total capacitance from the flow's SPEF as one kit cparasitic to
-VSS. The macro benches simulate this netlist. column16_timing simulates only its clock path,
-because the whole scrambler made that deck 4.6 times slower. `make logic` also cuts that path out
-of build/scrambler.spice with flow/clock_path.py: the tree buffers from CLK, the registers of
-a_q3 to a_q0, rd, wr and wd0 with their output buffers, and each of these nets' capacitance, into
-build/clock_path.spice. The other cells' pins on these nets become capacitors of their pin
-capacitance in the typical Liberty, so the other 16 flip-flops are not simulated.
-
-| Routed scrambler | Value |
-|---|---|
-| cells | 216: 23 sg13g2_dfrbpq_1, 70 logic gates, 77 port buffers, 11 fanout buffers, 28 hold delay cells, 5 sg13g2_buf_4 in the clock tree (a root and four leaves) and one dummy clock load |
-| transistors | 1,868 (the unrouted Yosys netlist had 1,128, with one clock gate for the data registers) |
-| wire capacitance | 622 fF over 255 nets |
-
-The flow placed no antenna diode and no tie cell. If it does, sg13g2_antennanp simulates with
-the kit's dantenna and dpantenna diodes, which need the diode models that signoff's header
-loads, and the tie cells are plain MOS.
-
-Run F is `make flow logic` on a clean build/ at commit e853f66, on two threads, which took 66 s
-and 78 s of CPU, then `signoff sim signoff/sram16x16.toml flow --corner typical`. The flow bench
-(flow/report.py) reads the detailed router's final report and times the routed database with its
-SPEF in OpenSTA, one corner's Liberty at a time, under a derate of 0.95 early and 1.05 late. The
-SPEF comes from OpenRCX at the platform's one RC corner, so both corners use the same wires. A
-second run of the flow gave the same netlist and parasitics.
-
-| Figure | Slow | Fast | Limit | Run |
-|---|---|---|---|---|
-| router violations | 0 | | 0 | F |
-| clock period | 20 ns | | at most 20 ns | F |
-| derate, early and late | 5% | | at least 5% | F |
-| setup slack | 7.467 ns | 7.782 ns | at least 0 | F |
-| hold slack | 0.314 ns | 0.132 ns | at least 0 | F |
-
 ## Results
 
 Every bench of signoff/sram16x16.toml runs on the 16 extracted columns (Magic, capacitance only)
@@ -228,6 +136,114 @@ which droops a 64-row bitline by a few mV in the read window. The column model's
 where scrambling pays (datasheet, section "Where scrambling pays"): at 1024 rows and 0.45 V it
 keeps 80 mV of stored-1 margin where the unscrambled column keeps 7 mV, and at 64 rows it gains
 under 7 mV at any supply.
+
+## Getting started
+
+On a machine with the tools listed under "Sign-off and tools" and the IHP SG13G2 PDK under
+$PDK_ROOT, two commands set up and run the macro and the tests:
+
+```
+bash scripts/setup.sh   # checks the tools, installs make, time, pytest, numpy and KLayout's module
+make macro test         # routed scrambler, column GDS, macro_checkerboard at typical, Python tests
+```
+
+`make macro` takes about a minute for the flow and the GDS, then one ngspice run of the whole
+macro. It prints the figures (errors, t_acc, t_qh, iterations, cpu_s) and the row verdicts, and
+leaves the run in build/signoff/sram16x16.sim.macro_checkerboard/. `bash .ci/run` runs the same
+set-up and then `make check`, the whole sign-off that CI runs.
+
+## Interface
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| CLK | in | a rising edge starts an access |
+| CE | in | access enable, sampled on CLK rising |
+| WE | in | 1 write, 0 read, sampled on CLK rising |
+| A3..A0 | in | word address |
+| D15..D0 | in | write data, sampled on CLK rising |
+| Q15..Q0 | out | read data, valid t_acc after the rising edge of a read and held until shortly after the rising edge of the next read; FFFF after reset |
+| RST_N | in | asynchronous reset of the interface registers and the timer, active low |
+| VDD, VSS | supply | 0.75 V to 1.32 V |
+
+The clock period must be at least 40 ns from 0.75 V to 1.08 V and at least 20 ns from 1.08 V to
+1.32 V, with both phases at least 40% of the period. It has no maximum. Every access is timed
+inside the macro, so a slow or stopped clock keeps the data and sets no bound on any internal
+window.
+
+## Layout
+
+The read column is drawn by layout/column.py, a script on KLayout's Python API that places the
+kit's sg13_lv_nmos and sg13_lv_pmos PCells and wires them under the ordinary logic rules. The 16 bit
+cells are mirrored in pairs about shared supply rails, with the RBL precharge and the sense buffer
+at the foot of the column. `make gds` builds build/gds/column.gds from the script, and
+`make layout-png` draws doc/column_layout.png with scripts/layout_png.py.
+
+| Figure | Value |
+|---|---|
+| bit cell pitch | 4.55 um x 2.82 um, 12.83 um2 |
+| column, 16 cells with precharge and sense buffer | 4.71 um x 53.14 um bounding box, 250.3 um2 |
+| RBL wire, extracted | 0.50 fF a row (0.51 fF estimated before drawing) |
+| WWL and RWL wire, extracted | 1.40 fF and 1.03 fF a cell (0.64 fF estimated) |
+
+signoff/column.toml holds the column alone under DRC, LVS and capacitance extraction, with
+the bench benches/column_read.sp at typical, slow_cold and fast_hot. In signoff/sram16x16.toml the
+column has its layout and `parasitics = "c"`, so signoff extracts it and every bench of the macro
+runs on 16 extracted columns with the rest schematic.
+
+![column layout](doc/column_layout.png)
+
+## Flow
+
+The scrambler is the only logic in the macro. `make flow` takes rtl/scrambler.sv through the
+stock OpenROAD flow scripts for ihp-sg13g2 (flow/config.mk), read by Yosys's slang front end,
+with a 20 ns clock on CLK (flow/constraint.sdc). The flow repairs and times at two corners, the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. Inputs and outputs each get 30% of
+the period, and their minimum delays are 0, so the registers hold at the pins against the tree's
+own latency. The settings that differ from the platform's are:
+
+- routing tracks on the cells' grid (0.48 um across, 0.42 um up, Metal1 to Metal5) and a
+  global-routing layer adjustment of 0.3,
+- clusters of at most 8 clock sinks and a tree buffer every 100 um at most, because Liberty's
+  fanout limit of 8 holds on the clock net too,
+- timing repair after the tree in flow/post_cts.tcl, with the SDC read again on the propagated
+  clock and a hold margin of 0.1 ns, in place of the flow's own repair,
+- fill cells without decaps.
+
+`make logic` writes the routed database as CDL against the kit's cell CDL, without fillers, and
+flow/cdl_spice.py turns it into build/scrambler.spice. The subcircuit keeps the port order of
+cells/sram16x16.spice, each cell's pins follow the kit SPICE (today the same order as its CDL),
+and each routed net gets its total capacitance from the flow's SPEF as one kit cparasitic to
+VSS. The macro benches simulate this netlist. column16_timing simulates only its clock path,
+because the whole scrambler made that deck 4.6 times slower. `make logic` also cuts that path out
+of build/scrambler.spice with flow/clock_path.py: the tree buffers from CLK, the registers of
+a_q3 to a_q0, rd, wr and wd0 with their output buffers, and each of these nets' capacitance, into
+build/clock_path.spice. The other cells' pins on these nets become capacitors of their pin
+capacitance in the typical Liberty, so the other 16 flip-flops are not simulated.
+
+| Routed scrambler | Value |
+|---|---|
+| cells | 216: 23 sg13g2_dfrbpq_1, 70 logic gates, 77 port buffers, 11 fanout buffers, 28 hold delay cells, 5 sg13g2_buf_4 in the clock tree (a root and four leaves) and one dummy clock load |
+| transistors | 1,868 (the unrouted Yosys netlist had 1,128, with one clock gate for the data registers) |
+| wire capacitance | 622 fF over 255 nets |
+
+The flow placed no antenna diode and no tie cell. If it does, sg13g2_antennanp simulates with
+the kit's dantenna and dpantenna diodes, which need the diode models that signoff's header
+loads, and the tie cells are plain MOS.
+
+Run F is `make flow logic` on a clean build/ at commit e853f66, on two threads, which took 66 s
+and 78 s of CPU, then `signoff sim signoff/sram16x16.toml flow --corner typical`. The flow bench
+(flow/report.py) reads the detailed router's final report and times the routed database with its
+SPEF in OpenSTA, one corner's Liberty at a time, under a derate of 0.95 early and 1.05 late. The
+SPEF comes from OpenRCX at the platform's one RC corner, so both corners use the same wires. A
+second run of the flow gave the same netlist and parasitics.
+
+| Figure | Slow | Fast | Limit | Run |
+|---|---|---|---|---|
+| router violations | 0 | | 0 | F |
+| clock period | 20 ns | | at most 20 ns | F |
+| derate, early and late | 5% | | at least 5% | F |
+| setup slack | 7.467 ns | 7.782 ns | at least 0 | F |
+| hold slack | 0.314 ns | 0.132 ns | at least 0 | F |
 
 ## Logic bench
 
