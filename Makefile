@@ -1,5 +1,6 @@
 PDK_ROOT   ?= /opt/pdk
 FLOW_HOME  ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME   # the stock flow's own make reads both
 STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_CDL   := $(STDCELL)/cdl/sg13g2_stdcell.cdl
