@@ -82,7 +82,7 @@ Operating conditions
 
 Every access is timed inside the macro, so the clock sets no upper bound on any internal window.
 Below the range, at 0.6 V, typical and 27 C, the macro still wrote and read the checkerboard
-without error, with t_acc 25.15 ns (stretch row read_0v6, run M).
+without error, with t_acc 25.20 ns at a 100 ns period (stretch row read_0v6, run P).
 
 Timing
 ------
@@ -116,43 +116,49 @@ with its 64-row replica load.
      - 40 ns
      - 40 ns
    * - macro t_acc, checkerboard
-     - 3.42 ns
-     - 2.89 ns
-     - 16.04 ns
-     - 10.90 ns
-     - 10.01 ns
+     - 3.43 ns
+     - 2.90 ns
+     - 16.08 ns
+     - 10.93 ns
+     - 10.03 ns
    * - macro t_acc, image
-     - 3.42 ns
-     - 2.89 ns
-     - 16.03 ns
-     - 10.90 ns
-     - 10.00 ns
+     - 3.43 ns
+     - 2.90 ns
+     - 16.06 ns
+     - 10.94 ns
+     - 10.02 ns
    * - macro t_qh, shortest of both benches
      - 0.55 ns
      - 0.38 ns
      - 3.79 ns
      - 2.37 ns
-     - 1.93 ns
+     - 1.94 ns
    * - 64-row t_access, CLK to XOR output
      - 3.86 ns
      - 3.21 ns
-     - 20.85 ns
-     - 14.00 ns
-     - 11.64 ns
+     - 21.06 ns
+     - 13.99 ns
+     - 11.62 ns
    * - 64-row RWL 50% to SO 50%
      - 1.20 ns
      - 0.88 ns
-     - 10.36 ns
-     - 6.72 ns
+     - 10.33 ns
+     - 6.70 ns
      - 4.23 ns
 
-Source: run M, schematic with the 16 extracted columns and the routed scrambler.
+Source: run P, schematic with the 16 extracted columns and the routed scrambler. The macro decks
+run at a charge tolerance of 0.5 fC, which moved t_acc and t_qh by at most 0.55% against the
+configuration's 0.1 fC (design failure notes, "Looser tolerances in the macro decks"). The
+period does not move these figures: at 40 ns the macro's t_acc at slow_cold was 16.045 ns with
+the configuration's tolerance, against 16.04 ns at 100 ns in run M.
 
 The read access of the whole macro adds clock-to-Q of the scrambler's registers, the decoder, the
 word line, the bitline, the sense latch and the read XOR. The timer starts the word line a fixed
 delay after CLK, long enough for the registered address to settle through the decoder. That
-margin is the project row start_timing_slack: 1.49 ns at slow_cold and 1.64 ns at sf_cold, worst
-of 30 mismatch samples, run M.
+margin is the project row start_timing_slack: 1.26 ns at slow_cold and 1.55 ns at sf_cold, worst
+of 30 mismatch samples, run P. It covers every address bit from its register, and at each edge
+the row left behind must have closed (its word lines below 10% of VDD) before the next word line
+is half open.
 
 .. figure:: access_vs_supply.png
 
@@ -182,30 +188,35 @@ sample given.
      - 85 C
      - Limit
    * - stored 1 above the trip point
-     - 443.7 mV
-     - 458.4 mV
+     - 446.2 mV
+     - 459.6 mV
      - at least 100 mV
    * - stored 0 below the trip point
-     - 287.2 mV
-     - 267.2 mV
+     - 287.3 mV
+     - 270.3 mV
      - at least 100 mV
    * - stored 1, unscrambled worst case
-     - 445.3 mV
-     - 457.0 mV
+     - 446.1 mV
+     - 457.9 mV
      - none
    * - stored 0, unscrambled worst case
      - 287.3 mV
      - 270.3 mV
      - none
 
-Source: run M, schematic with the extracted column.
+Source: run P for the scrambled column, run U (``make unscrambled-records``, the same 30 samples
+of each corner with the column unscrambled) for the worst case, schematic with the extracted
+column.
 
 Standby current
 ---------------
 
 With the clock stopped the macro draws only leakage. The specification holds it at 0.75 V,
-typical, 27 C on the whole transistor macro after writes (macro_standby): 27.7 nA in
-run M, against a limit of 100 nA.
+typical, 27 C on the whole transistor macro after writes (macro_standby): 30.9 nA in
+run P, against a limit of 100 nA. The bench averages over its 9th and 10th clock periods, which
+at the 40 ns period begin 140 ns after the last clock edge, against 350 ns at 100 ns in run M
+(27.7 nA), so the macro has had less time to settle. The split below keeps its own 100 ns
+bench.
 
 The split by part comes from datasheet/standby_split.sp, the same macro with one supply for the
 logic (the routed scrambler), one for the periphery (decoder, timer, replica load and write
@@ -330,8 +341,8 @@ kit's stock OpenROAD flow with a 20 ns clock and a 5% derate: no router violatio
 macro simulates the routed netlist, clock tree included.
 
 The column model (note "Column model") takes its parameters from the extracted column at each corner.
-Its RWL-to-SO time is within 7.1% to 9.2% of the extracted column, and its CLK-to-Q access within
-2.5% to 3.8%, at the five corners (run M).
+Its RWL-to-SO time is within 6.8% to 9.2% of the extracted column, and its CLK-to-Q access within
+2.5% to 4.5%, at the five corners (run P).
 
 Where scrambling pays
 ---------------------
@@ -339,7 +350,7 @@ Where scrambling pays
 A stored 1 is read as a bitline that stays high, so it loses margin to the leakage of the
 unaccessed cells that store 0. Unscrambled, a column of smooth data can hold the other value in
 every row. Scrambled, any such column holds about half ones. At 64 rows, 0.75 V, ff and 85 C the
-difference is a few mV (run M, margins above), because an unaccessed cell storing 0 leaks about
+difference is under 2 mV (runs P and U, margins above), because an unaccessed cell storing 0 leaks about
 0.4 nA there against tens of uA of read current. Leakage and bitline capacitance both grow with the row
 count, and so does the replica's window, so the gain is expected where the read current falls
 towards the leakage: long columns at low supply.

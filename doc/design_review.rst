@@ -196,7 +196,7 @@ logic against the budgets (V1 to V5), with nothing simulated.
      - minor
      - the scrambler goes through the stock OpenROAD flow, and the macro simulates its routed
        netlist with the clock tree and each net's extracted capacitance; column16_timing clocks
-       its flip-flops through copies of the routed tree's buffers and their loads
+       its registers through the clock path that flow/clock_path.py cuts out of that netlist
      - the flow rows, the macro rows and start_timing_slack
    * - T8
      - the second-round table referred its case 1 to rows that were not there
@@ -253,3 +253,100 @@ logic against the budgets (V1 to V5), with nothing simulated.
        lower at 64 and 256 rows either way, and 0.475 V scrambled against 0.500 V unscrambled at
        1024 rows
      - as T9
+
+First release
+-------------
+
+The first release (SIGNOFF PASS on both configurations) was reviewed with a clean-clone CI rerun
+and stimuli that the project had not run. Each row gives the failing case, the fix and the run
+or row that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - CI took 82 to 103 min of its 120 on 8 cores and 493 to 650 core-minutes, with 35 to 45
+       core-minutes in each of the eleven macro runs
+     - serious
+     - budgets set from the measured floor (20 min of one core a macro run, CI 50 min on 8 cores
+       and 280 core-minutes); the period, the charge tolerance of the two error-only decks and
+       the unscrambled comparison's move out of CI were each measured on the full decks
+       (note "Run cost"); CI now takes 57:16 and 352 core-minutes (run P) and a macro run 1,352 to
+       1,581 s, so both budgets are still missed
+     - macro_checkerboard and macro_image print iterations and cpu_s; the README gives CI's wall
+       time and core-minutes from run P; signoff/pending lists ci_time and macro_cpu with these figures
+   * - W2
+     - the shortest period below 1.08 V was 100 ns, five times the slowest macro access, and a
+       third of each low-supply macro run was idle steps
+     - serious
+     - the shortest period from 0.75 V to 1.08 V is 40 ns and has no maximum; at 35 ns one of
+       30 mismatch samples at slow_cold let the replica bitline droop 10.05 mV before an edge,
+       and at 30 ns the nominal droop was 39 mV; below 0.75 V the benches keep 100 ns
+     - every timing row at 40 ns in run P; read_0v6 at 100 ns; replica_idle_droop; the period sweep in the note "Run cost"
+   * - W3
+     - a deck's own ``.option`` line overrides the configuration silently, and a looser charge
+       tolerance had been tried at three corners only
+     - serious
+     - the two error-only macro decks set chgtol 5e-16 on their own option line, declared in
+       signoff/sram16x16.toml and the README; at all five corners and at 0.6 V it moved t_acc by
+       at most 0.45% and t_qh by at most 0.55% with zero errors against 1e-16; chgtol 1e-15 with
+       vntol 100 uV moved t_acc by 1.15% and was not taken
+     - comparison runs in the design failure notes, entry "Looser tolerances in the macro decks"
+   * - W4
+     - start_timing_slack drove only A0 from a register, timed only rising predecode lines and
+       copied the routed clock tree by hand, so "read row 1, then write row 0" could open WWL0
+       before WWL1 had closed
+     - serious
+     - flow/clock_path.py cuts the tree, the address, RD, WR and data registers and their nets'
+       capacitance out of build/scrambler.spice in ``make logic``; column16_timing drives A3 to
+       A0 from their registers through six accesses in which every address bit rises and falls,
+       and start_slack_ns includes, at every edge, the old row's falling predecode line and both
+       its word lines below 10% of VDD before the new word line is half open
+     - start_timing_slack, 30 samples at slow_cold and sf_cold (run P); the 300-sample record
+   * - W5
+     - the fixed start delay is 2.4 of the 3.86 ns typical access and tracks the logic loosely
+     - minor
+     - left open for the later stage that starts the word line from a replica of the address
+       path
+     - none yet
+   * - W6
+     - the routed logic is 16.1 of 25.5 nA of standby at 27 C
+     - minor
+     - left open for the later sleep mode; four trims of the port and hold buffers each lowered
+       some pin's slack by 0.2 to 50 ps and none was taken (design failure notes, "Scrambler
+       netlist trimmed at the cost of hold slack")
+     - datasheet standby split
+   * - W7
+     - the README put its results after the interface, layout and flow, with no getting-started
+     - minor
+     - the README opens with the design, block diagram and results, then the two commands
+       ``bash scripts/setup.sh`` and ``make macro test``; CI calls the same set-up script; long
+       run notes moved to the note "Run cost"
+     - tried in a fresh clone with an empty HOME and no PDK_ROOT or FLOW_HOME in the environment:
+       the flow failed to find the kit's Liberty until the Makefile exported both, after which
+       ``make macro test`` ran through
+   * - W8
+     - four scripts repeated their readers of figures and wrdata tables
+     - minor
+     - measure/ngspice_text.py reads ``name = number`` figures, rusage totals and wrdata tables,
+       and fails on a missing, repeated, unparsed or non-finite item; measure/macro.py,
+       model/characterise.py, model/records.py and datasheet/plots.py import it
+     - tests/test_ngspice_text.py
+   * - W9
+     - the replica's MOS gate load falls by about 20% towards VDD/2
+     - checked
+     - none needed; the crossings show it tracks the cell better than a MIM load of equal charge
+     - crossings record
+   * - W10
+     - the 300-sample timing records and the crossings were older than the routed clock path
+       and the period
+     - minor
+     - both rerun on the 40 ns period and the new start path (runs R and D); the unscrambled
+       margins have their own record target (run U)
+     - ``make timing-records``, ``make -j2 crossings``

@@ -504,3 +504,91 @@ resistance changed the counts by 0.1%, and gear integration kept the same reject
 *Fix:* no node was mended, since nothing pointed at a floating node. The lever is the charge
 tolerance, which thins the points but leaves the rejected share as it is. Gear and xmu damping
 cost more iterations. The full-deck comparison of a looser charge tolerance is in the next entry.
+
+Looser tolerances in the macro decks
+------------------------------------
+
+*Failed:* a charge tolerance of 1 fC with a Newton voltage tolerance of 100 uV in the two
+error-only macro decks took 34 to 45% fewer iterations, but it moved t_acc by 1.08% at fs_hot and
+by 1.15% in the image at typical, more than the 1% that a printed figure may move, so it was not
+taken.
+
+*Cause:* a looser charge tolerance lets the truncation test accept longer steps across the
+switching events (entry above), and the later Q crossing grows with the tolerance. On the cut
+deck t_acc moved by +0.10%, +0.33% and +1.06% at chgtol 3e-16, 5e-16 and 1e-15.
+
+*Fix:* both decks set ``.option chgtol=5e-16`` and nothing else, declared in
+signoff/sram16x16.toml and the README. We compared three sets of full 36-period runs, all with
+the 40 ns period below 1.08 V, the same netlists and decks apart from the option line, and the
+extracted column:
+
+- run Q, the configuration's chgtol 1e-16, ``signoff sim signoff/sram16x16.toml
+  macro_checkerboard macro_image --samples 0`` on a copy of commit ede7e5f,
+- the same command on a copy of commit 0fd681e with ``.option chgtol=1e-15 vntol=1e-4`` in both
+  decks, whose last five runs we stopped once two figures had moved by more than 1%,
+- run P, CI on a clean clone of commit 95afc55, with ``.option chgtol=5e-16``.
+
+Runs Q and the second set shared the machine with up to eight other jobs, so their cpu_s (2,555
+to 3,382 s in run Q, 1,752 to 2,261 s in the second set) is inflated, and the iterations are the
+measure of cost. Run P's cpu_s is in the note "Run cost". Every run read back with zero errors.
+At chgtol 5e-16 every t_acc moved by at most 0.45% and every t_qh by at most 0.55%, and the
+iterations fell by 20 to 30%. The figures that the README and datasheet give from these decks
+are run P's.
+
+.. list-table:: Iterations (1e-16 / 1e-15 with vntol 100 uV / 5e-16), and t_acc and t_qh at 1e-16 with the moves of the other two
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Deck, corner
+     - Iterations
+     - t_acc
+     - t_qh
+   * - macro_checkerboard, typical
+     - 65,972 / 42,067 / 51,168
+     - 3.4183 ns, +0.62%, +0.39%
+     - 0.5504 ns, +0.35%, +0.07%
+   * - macro_checkerboard, fast_hot
+     - 61,924 / 40,767 / 48,903
+     - 2.8936 ns, +0.96%, +0.35%
+     - 0.3820 ns, +0.42%, +0.29%
+   * - macro_checkerboard, slow_cold
+     - 64,735 / 35,858 / 45,983
+     - 16.0454 ns, +0.75%, +0.19%
+     - 3.7840 ns, +0.17%, +0.55%
+   * - macro_checkerboard, sf_cold
+     - 68,346 / 38,065 / 48,707
+     - 10.8984 ns, +0.80%, +0.32%
+     - 2.3657 ns, -0.21%, -0.01%
+   * - macro_checkerboard, fs_hot
+     - 65,748 / 37,797 / 46,864
+     - 10.0137 ns, +1.08%, +0.14%
+     - 1.9294 ns, +0.24%, +0.38%
+   * - macro_checkerboard, typical at 0.6 V
+     - 70,576 / not run / 51,577
+     - 25.1467 ns, not run, +0.19%
+     - 6.2238 ns, not run, -0.04%
+   * - macro_image, typical
+     - 66,514 / 42,206 / 51,496
+     - 3.4173 ns, +1.15%, +0.45%
+     - 0.5504 ns, +0.24%, +0.07%
+   * - macro_image, fast_hot
+     - 62,465 / not run / 49,692
+     - 2.8936 ns, not run, +0.36%
+     - 0.3820 ns, not run, +0.21%
+   * - macro_image, slow_cold
+     - 65,211 / not run / 45,832
+     - 16.0259 ns, not run, +0.19%
+     - 3.7827 ns, not run, +0.29%
+   * - macro_image, sf_cold
+     - 68,710 / not run / 48,928
+     - 10.8968 ns, not run, +0.37%
+     - 2.3654 ns, not run, +0.18%
+   * - macro_image, fs_hot
+     - 66,473 / not run / 47,497
+     - 9.9950 ns, not run, +0.28%
+     - 1.9304 ns, not run, +0.32%
+
+Each run is still over the budget of 20 minutes of one core (1,352 to 1,581 s in run P), so
+macro_cpu stays on signoff/pending. chgtol 5e-16 is the loosest charge tolerance we tried that kept
+every figure within 1% on the cut deck, and trtol 10, which took 13% fewer iterations on the cut
+deck at typical, has not been run at every corner.

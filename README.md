@@ -55,56 +55,54 @@ are from the extracted column. The logic rows come from the column model in Icar
 rows compare the model with the extracted column, and the flow rows come from OpenROAD. The
 runs are:
 
-- Run M: `bash .ci/run` on a clean clone of commit d91f477, with ../shared beside it and an empty
-  HOME, on this machine's 8 cores. It builds the flow, the routed scrambler and the column's GDS,
-  runs every test and then `signoff run` on both configurations. Every figure of the table comes
-  from it unless the row names another run.
-- Run N: the same at commit a48b53c, which changed only documents and signoff/pending. Every
-  figure in spec/values.csv came out exactly as in run M. Only its run times differ, and the cost
-  figures below are its own.
-- Run I: the same at commit 4cfad2c, with the macro decks' step capped at 1 ns at every supply.
-  Its macro_checkerboard stopped at sf_cold (design failure notes, "Macro run stopped on the
-  routed scrambler at sf_cold"). Every bench other than the macro decks below 1.08 V gave the same
-  figures as in run M.
-- Run B: `make timing-records TIMING_SAMPLES=300 TIMING_JOBS=6`, 300 mismatch samples of
-  column16_timing at slow_cold and sf_cold, in the note "Mismatch records of the read and write
-  windows" in doc/. It ran the deck before its clock path was copied from the routed tree.
+- Run P: `bash .ci/run` on a clean clone of commit 95afc55, with ../shared beside it and an empty
+  HOME, on this machine's 8 cores. It builds the flow, the routed scrambler, the clock path and
+  the column's GDS, runs every test and then `signoff run` on both configurations. Every figure
+  of the table comes from it unless the row names another run. The later commits change the
+  Makefile's export of PDK_ROOT and FLOW_HOME and documents only.
+- Run U: `make unscrambled-records` at commit d351c9e, column64_margin's 30 samples at fast_hot,
+  0.75 V, 0 C and 85 C with the column unscrambled (datasheet/records.toml).
+- Runs M and N: CI on clean clones of the first release (commits d91f477 and a48b53c), at a
+  100 ns period below 1.08 V. Their figures are in the note "Run cost" in doc/ and in the
+  datasheet's earlier records.
+- Run R: `make timing-records`, 300 mismatch samples of column16_timing at slow_cold and sf_cold,
+  in the note "Mismatch records of the read and write windows" in doc/.
 - Run D: `make -j2 crossings`, in the note "Crossings of supply and temperature" in doc/.
 - Runs F, J, K and L: the flow (section Flow), the datasheet's curves, the scrambling records
   and their transistor check, described in the datasheet in doc/.
 
 Where a row runs with mismatch, the statistic of its row is given for its 30 samples. Each
-sample draws its mismatch in device order, so adding the routed tree's buffers to column16_timing
-gave its 30 samples other draws than those of run B. The nominal runs moved by under 1%.
+sample draws its mismatch in device order, so the registers and accesses added to
+column16_timing gave its 30 samples other draws than in run M.
 
 | Row | Bench, condition | Result | Limit | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | macro_checkerboard, typical | 0 bits | 0 | extracted | met |
 | checkerboard_errors | macro_checkerboard, all five corners | 0 bits | 0 | extracted | met |
 | image_errors | macro_image, all five corners | 0 bits | 0 | extracted | met |
-| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V | 0 bits, t_acc 25.15 ns | 0 | extracted | met |
-| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.42 / 2.89 / 16.04 / 10.90 / 10.01 ns | none | extracted | printed |
-| (printed) macro t_acc | macro_image, same corners | 3.42 / 2.89 / 16.03 / 10.90 / 10.00 ns | none | extracted | printed |
-| (printed) macro t_qh, CLK to Q leaving the old word | both benches, same corners | 0.55 / 0.38 / 3.79 / 2.37 / 1.93 ns | none | extracted | printed |
+| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V, 100 ns period | 0 bits, t_acc 25.20 ns | 0 | extracted | met |
+| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.43 / 2.90 / 16.08 / 10.93 / 10.03 ns | none | extracted | printed |
+| (printed) macro t_acc | macro_image, same corners | 3.43 / 2.90 / 16.06 / 10.94 / 10.02 ns | none | extracted | printed |
+| (printed) macro t_qh, CLK to Q leaving the old word | both benches, same corners | 0.55 / 0.38 / 3.79 / 2.37 / 1.94 ns | none | extracted | printed |
 | access_time_typical | column64_access, typical, CLK to XOR output, later of stored 0 and 1 | 3.86 ns | at most 5 ns | extracted | met |
-| access_time | column64_access, worst of five corners (slow_cold) | 20.85 ns | at most 60 ns | extracted | met |
-| (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.86 / 3.21 / 20.85 / 14.00 / 11.64 ns | none | extracted | printed |
-| (printed) RWL 50% to SO 50% | same corners | 1.20 / 0.88 / 10.36 / 6.72 / 4.23 ns | none | extracted | printed |
-| rbl_capacitance_min, _max | column64_access, five corners | 49.69 to 56.25 fF | 40 to 60 fF | 16 extracted and 48 schematic rows | met |
-| margin_one | column64_margin, fast_hot, 0.75 V, 0 C / 85 C, 30 samples, worst | 443.7 / 458.4 mV | at least 100 mV | extracted | met |
-| margin_zero | same | 287.2 / 267.2 mV | at least 100 mV | extracted | met |
-| (printed) margins, unscrambled worst case | same | stored 1: 445.3 / 457.0 mV, stored 0: 287.3 / 270.3 mV | none | extracted | printed |
-| (printed) stored-1 margin at a 60 ns window, extrapolated from the droop | same | 428.7 / 423.5 mV | none | extracted | printed |
-| (printed) stored-1 droop in the read window | same | at most 2.8 mV in 9.1 to 10.4 ns / 6.4 mV in 7.9 to 9.3 ns | none | extracted | printed |
+| access_time | column64_access, worst of five corners (slow_cold) | 21.06 ns | at most 60 ns | extracted | met |
+| (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.86 / 3.21 / 21.06 / 13.99 / 11.62 ns | none | extracted | printed |
+| (printed) RWL 50% to SO 50% | same corners | 1.20 / 0.88 / 10.33 / 6.70 / 4.23 ns | none | extracted | printed |
+| rbl_capacitance_min, _max | column64_access, five corners | 49.69 to 56.24 fF | 40 to 60 fF | 16 extracted and 48 schematic rows | met |
+| margin_one | column64_margin, fast_hot, 0.75 V, 0 C / 85 C, 30 samples, worst | 446.2 / 459.6 mV | at least 100 mV | extracted | met |
+| margin_zero | same | 287.3 / 270.3 mV | at least 100 mV | extracted | met |
+| (record) margins, unscrambled worst case | column64_unscrambled, same samples (run U) | stored 1: 446.1 / 457.9 mV, stored 0: 287.3 / 270.3 mV | none | extracted | recorded |
+| (printed) stored-1 margin at a 60 ns window, extrapolated from the droop | column64_margin, same | 444.2 / 435.7 mV | none | extracted | printed |
+| (printed) stored-1 droop in the read window | same | at most 0.6 mV in 9.3 to 10.6 ns / 4.5 mV in 8.2 to 9.3 ns | none | extracted | printed |
 | (printed) buffer trip point | same | 287 to 310 / 270 to 293 mV | budget 0.35 to 0.5 of VDD | extracted | printed |
-| standby_current | macro_standby, typical, 0.75 V, 27 C | 27.7 nA | at most 100 nA | extracted | met |
-| read_timing_slack | column16_timing, slow_cold / sf_cold, mean less 3 sigma of 30 samples | 2.19 / 1.66 ns | at least 0 | extracted | met |
-| read_window_mean, _sigma | same, ln(SAE closing over SO settled) | mean 0.581 / 0.602, sigma 0.090 / 0.085 | mean at least 0.54, sigma at most 0.12 | extracted | met |
-| write_timing_slack | same | 7.14 / 5.24 ns | at least 0 | extracted | met |
-| write_window_mean, _sigma | same, ln(WWL closing over the later node crossing VDD/2) | mean 2.299 / 2.421, sigma 0.083 / 0.087 | mean at least 0.54, sigma at most 0.12 | extracted | met |
+| standby_current | macro_standby, typical, 0.75 V, 27 C | 30.9 nA | at most 100 nA | extracted | met |
+| read_timing_slack | column16_timing, slow_cold / sf_cold, mean less 3 sigma of 30 samples | 1.97 / 1.53 ns | at least 0 | extracted | met |
+| read_window_mean, _sigma | same, ln(SAE closing over SO settled) | mean 0.632 / 0.654, sigma 0.110 / 0.103 | mean at least 0.54, sigma at most 0.12 | extracted | met |
+| write_timing_slack | same | 7.12 / 5.17 ns | at least 0 | extracted | met |
+| write_window_mean, _sigma | same, ln(WWL closing over the later node crossing VDD/2) | mean 2.314 / 2.432, sigma 0.103 / 0.107 | mean at least 0.54, sigma at most 0.12 | extracted | met |
 | write_held | same | every sample | every sample | extracted | met |
-| start_timing_slack | same, clock through copies of the routed tree's buffers | 1.49 / 1.64 ns, worst sample | at least 0 | extracted | met |
-| replica_idle_droop | column16_timing, five corners, before each edge after reset, writes and reads | at most 0.17 mV (fast_hot) | at most 10 mV | extracted | met |
+| start_timing_slack | same, every address bit from its register, select and deselect, clock path cut from the routed netlist | 1.26 / 1.55 ns, worst sample | at least 0 | extracted | met |
+| replica_idle_droop | column16_timing, five corners, before each edge after reset, writes and reads | at most 0.49 mV (slow_cold) | at most 10 mV | extracted | met |
 | replica_idle_droop_short_period | column16_timing, typical and slow_cold at 1.08 V, 20 ns period | at most 0.01 mV | at most 10 mV | extracted | met |
 | scramble_columns_checked | logic, Icarus | 242 columns | at least 242 | model | met |
 | scramble_min_ones, _max_ones | same | 6 / 10 ones | at least 6 / at most 10 | model | met |
@@ -116,12 +114,19 @@ gave its 30 samples other draws than those of run B. The nominal runs moved by u
 | flow_hold_slack_slow, _fast | same | 0.314 / 0.132 ns | at least 0 | routed | met |
 | model_agreement | model, typical, CLK to Q, worst stored value | 2.80% | at most 15% | model against extracted | met |
 | model_rwl_so_agreement | model, typical, RWL 50% to SO 50% | 9.01% | at most 15% | model against extracted | met |
-| model_agreement_corners, model_rwl_so_agreement_corners (stretch) | model, typical / fast_hot / slow_cold / sf_cold / fs_hot | access 2.80 / 2.46 / 3.57 / 3.18 / 3.76%, RWL to SO 9.01 / 9.22 / 7.26 / 7.10 / 8.92% | at most 15% | model against extracted | met |
+| model_agreement_corners, model_rwl_so_agreement_corners (stretch) | model, typical / fast_hot / slow_cold / sf_cold / fs_hot | access 2.80 / 2.46 / 4.51 / 3.43 / 3.40%, RWL to SO 9.01 / 9.22 / 7.02 / 6.82 / 9.01% | at most 15% | model against extracted | met |
 | read_errors (column alone) | column_read, typical / slow_cold / fast_hot | 0 bits | 0 | extracted | met |
-| rbl_capacitance_16 (column alone) | column_read, same | 15.27 / 15.27 / 15.46 fF | at most 16 fF | extracted | met |
+| rbl_capacitance_16 (column alone) | column_read, same | 15.27 / 15.26 / 15.46 fF | at most 16 fF | extracted | met |
 | DRC, LVS of the column | signoff/column.toml | no violation; 141 devices and 40 ports match | clean | drawn | met |
 
-All four planted faults were caught in run M:
+The macro decks run at a charge tolerance of 0.5 fC (section "Run cost"), which moved t_acc and
+t_qh by at most 0.55% against the configuration's 0.1 fC. macro_standby averages the supply
+current over its 9th and 10th periods, so at the 40 ns period the macro has had 140 ns instead
+of 350 ns to settle after its last clock edge, and the figure rose from 27.7 nA in run M to
+30.9 nA. The
+datasheet's standby split keeps its own 100 ns bench.
+
+All four planted faults were caught in run P:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -130,7 +135,7 @@ All four planted faults were caught in run M:
 | tests/faults/read_xor_removed.patch | Q is taken from SO without the read-restore XOR | logic_bench_failures, 924 failed checks |
 | tests/faults/column_rbl_via.patch (signoff/column.toml) | the RBL via to the sense buffer left out of layout/column.py | LVS, port RBL lacks the sense buffer's gate |
 
-The margins barely move between the scrambled column and the unscrambled worst case at 64 rows,
+At 64 rows the scrambled margins and the unscrambled worst case of run U differ by under 2 mV,
 because an unaccessed read port storing 0 leaks about 0.4 nA at ff, 0.75 V, 85 C in this kit,
 which droops a 64-row bitline by a few mV in the read window. The column model's records show
 where scrambling pays (datasheet, section "Where scrambling pays"): at 1024 rows and 0.45 V it
@@ -300,46 +305,31 @@ The datasheet (doc/datasheet.rst) gives pins, operating conditions, timing at ea
 margins, standby current against temperature by part, area, the mismatch and crossing records
 and the scrambling records, each with its run.
 
-## Simulation settings and run cost
+## Run cost
 
-Every configuration runs ngspice with `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13`.
-The time step is capped at 0.5 ns in column16_timing and in the macro decks below 1.08 V, and at
-1 ns (or a 25th of the period) in the macro decks above. The
-kit's PSP model puts no conductance across its junctions, so nodes between two off devices float
-for the solver, and most nodes hold far less than the default chgtol of 10 fC. Without the shunt
-and the charge tolerance the whole macro lost Newton convergence at 0.75 V (design failure notes,
-"Macro Newton iteration lost on nodes without conductance"). The shunt is 0.1 pS at every node.
-At typical these settings gave a macro t_acc of 3.3028 ns and a column64_access time of 3.8594 ns
-with 52.25 fF, against 3.3100 ns, 3.8612 ns and 52.27 fF with the first cut's settings (gear
-integration at reltol 1e-4, the default solver and a step cap of a 25th of the period), both with
-zero errors, on the unrouted scrambler. The first figures are from the whole sign-off run at
-commit d34415f, the second from `signoff sim` of the same two benches at typical on a copy of
-commit f6b1f26 with the first cut's settings. The macro's outputs cross VDD/2 between time points
-24 ps apart, so the move is within one step.
+CI (run P) took 57:16 on 8 cores and 21,131 s of CPU, 352 core-minutes, and ended SIGNOFF PASS
+for the column and SIGNOFF PASS for sram16x16. The eleven macro runs took 270 of them, 1,352 to
+1,581 s of one core each (45,832 to 51,577 Newton iterations), eight at once. On a 2-core machine
+the same work would take at least 176 minutes, over CI's 120. The last 15 minutes of run P shared
+the machine with the timing records on 4 cores, while CI ran only its last macro runs and the
+fault runs. Both budgets are missed, CI's 50 minutes on 8 cores and 280 core-minutes and the
+macro run's 20 minutes of one core, and signoff/pending carries them as ci_time and macro_cpu.
 
-A full macro run (36 periods) on the routed scrambler takes 61,924 to 78,675 Newton
-iterations and 1,753 to 2,259 s of one core, eight runs at once on 8 cores (run N;
-macro_checkerboard and macro_image print iterations and cpu_s). The same runs took 2,305 to
-2,944 s in run M, so the time per iteration varied by about a quarter between the two CI runs.
-The runs below 1.08 V are the dearest, since their step is capped at 0.5 ns. On the unrouted netlist with a 1 ns cap a run took
-48,744 to 60,059 iterations and 1,278 to 1,764 s. The routed scrambler has 1,868 transistors
-against 1,128, and it raised both the iterations and the cost of each. Either way a run is over
-the budget of 10 minutes of one core. The item macro_cpu on signoff/pending carries it, and the
-design failure notes ("Macro run over its CPU budget") give six attempts and the floor. At the
-project's tolerances a slow_cold run needs 16,971 accepted time points (run M), and at two Newton
-iterations a point over the deck's 4,863 PSP devices it could not take less than 12 to 19 minutes
-of one core. A looser charge tolerance cut the iterations by a third but moved t_acc by about two
-time steps (0.6 to 0.8%), and a looser Newton voltage tolerance saved 6% without moving a figure.
-Neither is taken.
+Against the first release (run N: 1:21:47 and 493 core-minutes) three changes cut the cost:
 
-CI on a clean clone (run N) took 1:21:47 on 8 cores and 29,572 s of CPU, 493 core-minutes,
-almost all of it in the benches; the eleven macro runs of the two patterns took 375 of them. It
-ended SIGNOFF PASS for the column and SIGNOFF PASS for sram16x16. Run M took 1:43:13 and 650
-core-minutes for the same work. On a 2-core machine run N's work would take at least 246
-minutes, over CI's 120 minutes, so CI misses its budget of 45 minutes on 8 cores and 200
-core-minutes. The item ci_time stays on signoff/pending. Run I, before the 0.5 ns cap, took
-1:31:10 and 501 core-minutes. The records (timing records, crossings, datasheet runs,
-scrambling records) are make targets outside CI.
+- the shortest clock period from 0.75 V to 1.08 V is 40 ns in place of 100 ns, which removed 28%
+  of the accepted time points of a slow_cold macro run but only 17% of its iterations,
+- macro_checkerboard and macro_image, which judge errors alone, set `.option chgtol=5e-16` in
+  the deck, which overrides the configuration's 1e-16 at every corner and in fault runs and
+  took 20 to 30% fewer iterations,
+- column64_margin's unscrambled comparison, which no row judges, runs in `make
+  unscrambled-records` (run U), which takes two of column64_margin's three transients out of CI.
+
+Every ngspice run uses `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13` from the
+configuration except for that one override. The note "Run cost" in doc/ gives the settings, the
+period sweep, the macro runs and their iterations, and the design failure notes give the
+comparison of tolerances ("Looser tolerances in the macro decks") and the cause of the rejected
+time points ("Macro decks reject a quarter of their time points").
 
 ## Sign-off and tools
 
@@ -355,11 +345,12 @@ met yet, with its reason, and every part of the specification not built yet.
 | `make check` | the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make flow` | the scrambler through the stock OpenROAD flow, into build/flow (about a minute) |
 | `make logic` | the routed scrambler as build/scrambler.spice, after `make flow` |
-| `make macro` | builds the routed scrambler and runs macro_checkerboard at typical |
+| `make macro` | builds the routed scrambler and the column's GDS and runs macro_checkerboard at typical |
 | `make logic-bench` | the scrambler around 16 column models in Icarus, into build/logic (about 11 s) |
 | `make gds` | builds build/gds/column.gds from layout/column.py |
 | `make layout-png` | draws doc/column_layout.png from the GDS |
 | `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (4,000 s on 8 cores with TIMING_JOBS=6, not in CI) |
+| `make unscrambled-records` | column64_margin's 30 samples at fast_hot, 0.75 V, 0 C and 85 C with the column unscrambled, into build/records/unscrambled.txt (about 50 core-minutes, not in CI) |
 | `make -j2 crossings` | each block's shortest bench at the supply and temperature crossings, and the replica against a MIM load, into build/crossings/table.txt (about 10 minutes on two cores, not in CI) |
 | `make datasheet-runs` | the standby split, the 64-row bench over supply and temperature and its read waveforms, from datasheet/records.toml (about 20 core-minutes, not in CI) |
 | `make datasheet-plots` | draws the datasheet's curves into doc/ from those runs and the scrambling records |
