@@ -206,3 +206,16 @@ The last 15 minutes shared the machine with the timing records on 4 cores.
 
 On a 2-core machine run P's work would take at least 176 minutes, over CI's 120. Both budgets
 stay on signoff/pending as ci_time, with this figure.
+
+Work moved out of CI
+--------------------
+
+column64_margin ran three transients a sample, the scrambled column and two unscrambled worst
+cases, but only the scrambled one is judged (rows margin_one and margin_zero). The unscrambled
+pair now runs in benches/column64_unscrambled.sp from ``make unscrambled-records`` (run U). The
+two decks include the same circuit, benches/column64_bitline.spice, so a sample draws the same
+mismatch in both: samples 1 and 2 at fast_hot, 0.75 V, 85 C gave the same trip points (269.99
+and 291.77 mV) in both decks. A scrambled sample then took about 28 s of one core and an
+unscrambled one about 51 s, beside other jobs. We went through the other runs of CI and found
+each read by a row: the model at five corners serves the two stretch rows of model agreement,
+column16_timing at five corners serves replica_idle_droop, and the fault runs rerun one row each.

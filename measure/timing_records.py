@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.ngspice_text import NgspiceTextError, read_figures, read_text  # noqa: E402
+
 SPREAD = ("read_window_log", "write_window_log")
 WORST = ("read_slack_ns", "write_slack_ns", "start_slack_ns")
 HELD = "write_held"
 FIGURES = SPREAD + WORST + (HELD,)
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SAMPLE_NAME = re.compile(r"_sample_(\d+)$")
 STOP_LINE = re.compile(r"^doAnalyses: (.*)$")
 
@@ -30,24 +31,11 @@ class SampleStopped(Exception):
 def read_sample(path):
     """The figures that one column16_timing run printed in its ngspice log."""
     try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise RecordError(f"{path}: {name} = {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}: {name} is {word}")
-        if name in figures:
-            raise RecordError(f"{path}: {name} is printed twice")
-        figures[name] = value
+        text = read_text(path)
+        printed = read_figures(text, path)
+        figures = {name: printed.number(name) for name in FIGURES if name in printed}
+    except NgspiceTextError as error:
+        raise RecordError(str(error)) from None
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         stops = [match.group(1).strip() for match in map(STOP_LINE.match, text.splitlines()) if match]
