@@ -12,18 +12,20 @@ reference:
 
 Every figure is from the schematic periphery with the extracted column (Magic, capacitance only),
 on nominal devices without mismatch. The clock period follows the supply as in every bench, so
-the runs at 0.75 V use 100 ns and the run at 1.32 V uses 20 ns. No block stopped working and no
+the runs at 0.75 V use 40 ns and the run at 1.32 V uses 20 ns. No block stopped working and no
 row was missed at any crossing.
 
 Commands
 --------
 
 Each figure was made by ``signoff sim CONFIG BENCH POINT --samples 0``, with CONFIG
-signoff/column.toml for column_read and signoff/sram16x16.toml for the other benches.
-``make -j2 crossings`` runs every one of them, two at a time, and writes the figures to
-build/crossings/table.txt. The whole target took 410 s on two cores. The figures below are from
-that run, with the configurations' solver settings (trapezoidal integration, reltol 1e-3, chgtol
-1e-16, KLU, rshunt 1e13) and column16_timing's 0.5 ns step cap.
+signoff/column.toml for column_read, datasheet/records.toml for column64_unscrambled and
+signoff/sram16x16.toml for the other benches. ``make -j2 crossings`` runs every one of them, two
+at a time, and writes the figures to build/crossings/table.txt. The figures below are from that
+target on a clone of commit 95afc55 (run D), with the 40 ns period from 0.75 V to 1.08 V, the
+start path cut from the routed netlist, the configurations' solver settings (trapezoidal
+integration, reltol 1e-3, chgtol 1e-16, KLU, rshunt 1e13) and column16_timing's 0.5 ns step cap.
+It ran beside the timing records, so its run time is not given.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +72,7 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - holds
    * - column_read
      - rbl_cap_ff
-     - 15.27 fF
+     - 15.26 fF
      - 15.22 fF
      - 15.24 fF
      - rbl_capacitance_16 (project), at most 16 fF
@@ -86,35 +88,35 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - rbl_one_v
      - 0.773 V
      - 1.353 V
-     - 0.742 V
+     - 0.757 V
      - none
      - printed
    * - column16_timing
      - read_slack_ns
      - 4.15 ns
-     - 0.601 ns
+     - 0.602 ns
      - 1.47 ns
      - read_timing_slack (project), at least 0 ns (mean less 3 sigma)
      - would hold
    * - column16_timing
      - read_window_log
-     - 0.625
-     - 0.655
      - 0.626
+     - 0.655
+     - 0.628
      - read_window_mean (project), at least 0.54
      - would hold
    * - column16_timing
      - write_slack_ns
-     - 8.75 ns
+     - 8.74 ns
      - 1.23 ns
-     - 3.18 ns
+     - 3.17 ns
      - write_timing_slack (project), at least 0 ns (mean less 3 sigma)
      - would hold
    * - column16_timing
      - write_window_log
-     - 2.342
-     - 2.432
-     - 2.505
+     - 2.347
+     - 2.429
+     - 2.511
      - write_window_mean (project), at least 0.54
      - would hold
    * - column16_timing
@@ -126,35 +128,35 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - would hold
    * - column16_timing
      - start_slack_ns
-     - 2.09 ns
-     - 1.26 ns
-     - 2.69 ns
+     - 1.52 ns
+     - 1.18 ns
+     - 2.47 ns
      - start_timing_slack (project), at least 0 ns
      - would hold
    * - column16_timing
      - replica_idle_droop_mv
-     - 0.001 mV
+     - 0.489 mV
      - 0.010 mV
      - 0.032 mV
      - replica_idle_droop (project), at most 10 mV
      - holds
    * - column64_access
      - t_access_ns
-     - 20.8 ns
+     - 21.1 ns
      - 3.63 ns
-     - 8.50 ns
+     - 8.54 ns
      - access_time (locked), at most 60 ns
      - holds
    * - column64_access
      - t_rwl_so_ns
-     - 10.4 ns
+     - 10.3 ns
      - 1.18 ns
-     - 3.06 ns
+     - 3.04 ns
      - none
      - printed
    * - column64_access
      - rbl_cap_ff
-     - 56.3 fF
+     - 56.2 fF
      - 54.7 fF
      - 50.6 fF
      - rbl_capacitance_min and _max (project), 40 to 60 fF
@@ -163,12 +165,12 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - margin_one_mv
      - 430 mV
      - 780 mV
-     - 465 mV
+     - 467 mV
      - margin_one (locked), at least 100 mV (ff, 0.75 V, 0 C and 85 C, every sample)
      - would hold
    * - column64_margin
      - margin_zero_mv
-     - 327 mV
+     - 284 mV
      - 550 mV
      - 286 mV
      - margin_zero (locked), at least 100 mV (as margin_one)
@@ -182,18 +184,18 @@ these runs leave out. The same holds for the margin rows at ff 85 C 0.75 V.
      - inside the budget
    * - column64_margin
      - droop_mv, window_ns
-     - -0.4 mV in 24.8 ns
+     - -0.4 mV in 24.7 ns
      - 0.7 mV in 3.19 ns
-     - 5.4 mV in 8.56 ns
+     - 3.6 mV in 8.63 ns
      - none
      - printed
-   * - column64_margin
+   * - column64_unscrambled
      - margin_one_plain_mv, margin_zero_plain_mv
-     - 430, 327 mV
+     - 430, 284 mV
      - 780, 550 mV
-     - 464, 281 mV
+     - 466, 286 mV
      - none
-     - printed
+     - recorded
 
 The run at slow_cold also ran the project row replica_idle_droop_short_period at its own point,
 ss 0 C 1.08 V with a 20 ns period, which held at 0 mV. With ``--corner`` signoff applies every row
@@ -203,9 +205,12 @@ would hold it.
 
 The shortest read slack in nanoseconds is at ss 0 C 1.32 V (0.60 ns), because every delay shrinks
 with the supply, while its window logarithm (0.655) is the largest of the three points. RBL of the
-stored 1 in column_read ends above VDD at ss 0 C, so that read loses nothing to leakage there, and
-at ff 85 C 0.75 V it droops by 8 mV. The 64-row access time at ss 0 C 0.75 V (20.8 ns, of which
-10.4 ns from RWL to SO) is the largest of every run and a third of its limit.
+stored 1 in column_read ends above VDD at every point, so that read loses nothing to leakage
+within the 40 ns period. The 64-row access time at ss 0 C 0.75 V (21.1 ns, of which 10.3 ns from
+RWL to SO) is the largest of every run and about a third of its limit. At the same point the
+stored 0 of column64_margin was still 43 mV above ground when SAE fell, where it had reached
+ground at the 100 ns period, so its margin fell from 327 to 284 mV; we did not look into this
+further, and it stays far above the 100 mV that the margin rows ask at ff.
 
 Replica load, MIM against MOS
 -----------------------------
@@ -275,32 +280,33 @@ CONFIG signoff/sram16x16.toml for MOS and crossings/replica_mim.toml for MIM:
      - write_slack_ns, MOS / MIM
      - write_window_log, MOS / MIM
    * - ss 0 C 0.75 V
-     - 4.15 / 6.22
-     - 0.625 / 0.835
-     - 8.75 / 10.75
-     - 2.342 / 2.532
+     - 4.15 / 6.13
+     - 0.626 / 0.826
+     - 8.74 / 10.73
+     - 2.347 / 2.529
    * - ss 0 C 1.32 V
-     - 0.601 / 0.648
+     - 0.602 / 0.648
      - 0.655 / 0.691
      - 1.23 / 1.28
-     - 2.432 / 2.462
+     - 2.429 / 2.463
    * - ff 85 C 0.75 V
      - 1.47 / 1.32
-     - 0.626 / 0.579
-     - 3.18 / 3.03
-     - 2.505 / 2.458
+     - 0.628 / 0.582
+     - 3.17 / 3.02
+     - 2.511 / 2.456
    * - sf 0 C 0.75 V
-     - 2.94 / 3.46
-     - 0.648 / 0.729
-     - 6.22 / 6.72
-     - 2.463 / 2.534
+     - 2.93 / 3.48
+     - 0.646 / 0.734
+     - 6.23 / 6.73
+     - 2.466 / 2.537
 
-With the MOS load the read window's logarithm stays between 0.625 and 0.655 at all four points,
-and with the MIM load it spreads from 0.579 at ff 85 C 0.75 V to 0.835 at ss 0 C 0.75 V, so the
+With the MOS load the read window's logarithm stays between 0.626 and 0.655 at all four points,
+and with the MIM load it spreads from 0.582 at ff 85 C 0.75 V to 0.826 at ss 0 C 0.75 V, so the
 gate capacitors do make the window track process and temperature. At sf 0 C, where the MIM
 corner is typical, the MOS load's own change alone is worth 0.08 in the logarithm. At slow_cold
 and fast_hot the MIM corner's 10% can add up to about 0.1 more (ln 1.1) in the wrong direction.
-The MIM load would lengthen the read pulse at ss 0 C 0.75 V by 2.1 ns for nothing and leave
+The MIM load would lengthen the read pulse at ss 0 C 0.75 V by 2.0 ns for nothing, and leave
 ff 85 C 0.75 V with the narrowest read window of every run, near the 0.54 that the mean row asks
-at the cold corners. The write window moves by at most 0.19 in its logarithm and stays above 2.3
-with either load. Every figure of both loads would hold its row. The macro keeps the MOS load.
+at the cold corners. At the 40 ns period its longer pulse also left the replica bitline 8.75 mV
+below VDD before an edge at ss 0 C 0.75 V, close to the 10 mV of replica_idle_droop. The write
+window moves by at most 0.18 in its logarithm and stays above 2.3 with either load. Every figure of both loads would hold its row. The macro keeps the MOS load.
