@@ -447,16 +447,25 @@ Runs
    * - C
      - ``signoff run signoff/column.toml``, the drawn column alone
    * - D
-     - ``make -j2 crossings``
+     - ``make -j2 crossings`` on a clone of commit 95afc55
    * - F
      - ``make flow logic``, then ``signoff sim signoff/sram16x16.toml flow --corner typical``
    * - M
      - ``bash .ci/run`` on a clean clone of commit d91f477 with an empty HOME, 8 cores: every
        test, then ``signoff run`` on signoff/column.toml and signoff/sram16x16.toml
+   * - P
+     - ``bash .ci/run`` on a clean clone of commit 95afc55 with an empty HOME, 8 cores, with the
+       40 ns period from 0.75 V to 1.08 V and the macro decks at chgtol 5e-16
+   * - Q
+     - ``signoff sim signoff/sram16x16.toml macro_checkerboard macro_image --samples 0`` on a copy
+       of commit ede7e5f, the macro decks at the configuration's chgtol 1e-16 and the 40 ns period
+   * - U
+     - ``make unscrambled-records`` on a clone of commit d351c9e
    * - J
      - ``make datasheet-runs``: the standby split at typical, 0.75 V, 0 C to 85 C, the 64-row
        bench at typical over supply and temperature, and its read waveforms, from
-       datasheet/records.toml; ``make datasheet-plots`` draws the figures
+       datasheet/records.toml; ``make datasheet-plots`` draws the figures; run at the first
+       release's 100 ns period below 1.08 V and not rerun since
    * - K
      - ``make -j2 scrambling-records``, the model bench at ff, 85 C and nine supplies with
        ``-D model_reference=skip``, then model/records.py

@@ -189,7 +189,10 @@ corners at a time on a shared machine. They compare the model with the extracted
      - 108
 
 CI on a clean clone of commit 4cfad2c gave the same errors at all five corners to the second
-decimal. The worst stored value is the 0 at every corner, for both the reference and the model. The
+decimal. In CI on a clean clone of commit 95afc55 (run P), with the clock period from 0.75 V to
+1.08 V cut from 100 ns to 40 ns, the access error was 2.80, 2.46, 4.51, 3.43 and 3.40% and the
+RWL-to-SO error 9.01, 9.22, 7.02, 6.82 and 9.01% at typical, fast_hot, slow_cold, sf_cold and
+fs_hot. The table above keeps the figures at 100 ns. The worst stored value is the 0 at every corner, for both the reference and the model. The
 reference run (column64_access) takes about two thirds of the CPU time. An earlier run at typical, on a less
 loaded machine, took 72 s.
 
