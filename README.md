@@ -152,10 +152,17 @@ bash scripts/setup.sh   # checks the tools, installs make, time, pytest, numpy a
 make macro test         # routed scrambler, column GDS, macro_checkerboard at typical, Python tests
 ```
 
-`make macro` takes about a minute for the flow and the GDS, then one ngspice run of the whole
-macro. It prints the figures (errors, t_acc, t_qh, iterations, cpu_s) and the row verdicts, and
-leaves the run in build/signoff/sram16x16.sim.macro_checkerboard/. `bash .ci/run` runs the same
-set-up and then `make check`, the whole sign-off that CI runs.
+`make macro` takes about a minute for the flow and the GDS, then two ngspice runs of the whole
+macro side by side, at typical and at the stretch row's 0.6 V, each 25 to 35 minutes of one core.
+It prints the figures (errors, t_acc, t_qh, iterations, cpu_s) and the row verdicts, and leaves
+the runs in build/signoff/sram16x16.sim.macro_checkerboard/. `bash .ci/run` runs the same set-up
+and then `make check`, the whole sign-off that CI runs.
+
+We tried these two commands in a fresh clone with an empty HOME and with neither PDK_ROOT nor
+FLOW_HOME in the environment. At commit 95afc55 the stock flow then failed to find the kit's
+Liberty, since the Makefile did not pass its defaults on. With both exported (commit be88abf)
+the set-up, the flow, both macro runs (zero errors, t_acc 3.4316 and 25.196 ns, as in run P) and
+the 181 tests went through, in 33 minutes beside other jobs.
 
 ## Interface
 
@@ -344,14 +351,14 @@ met yet, with its reason, and every part of the specification not built yet.
 |---|---|
 | `make check` | the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make flow` | the scrambler through the stock OpenROAD flow, into build/flow (about a minute) |
-| `make logic` | the routed scrambler as build/scrambler.spice, after `make flow` |
+| `make logic` | the routed scrambler as build/scrambler.spice and column16_timing's clock path as build/clock_path.spice, after `make flow` |
 | `make macro` | builds the routed scrambler and the column's GDS and runs macro_checkerboard at typical |
 | `make logic-bench` | the scrambler around 16 column models in Icarus, into build/logic (about 11 s) |
 | `make gds` | builds build/gds/column.gds from layout/column.py |
 | `make layout-png` | draws doc/column_layout.png from the GDS |
 | `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (4,000 s on 8 cores with TIMING_JOBS=6, not in CI) |
 | `make unscrambled-records` | column64_margin's 30 samples at fast_hot, 0.75 V, 0 C and 85 C with the column unscrambled, into build/records/unscrambled.txt (about 50 core-minutes, not in CI) |
-| `make -j2 crossings` | each block's shortest bench at the supply and temperature crossings, and the replica against a MIM load, into build/crossings/table.txt (about 10 minutes on two cores, not in CI) |
+| `make -j2 crossings` | each block's shortest bench at the supply and temperature crossings, and the replica against a MIM load, into build/crossings/table.txt (about 10 minutes on two cores at the first release, not in CI) |
 | `make datasheet-runs` | the standby split, the 64-row bench over supply and temperature and its read waveforms, from datasheet/records.toml (about 20 core-minutes, not in CI) |
 | `make datasheet-plots` | draws the datasheet's curves into doc/ from those runs and the scrambling records |
 | `make -j2 scrambling-records` | the column model at ff, 85 C, nine supplies and 64 to 1024 rows, into build/records/scrambling.txt (about 14 minutes on two cores, not in CI) |
