@@ -352,7 +352,7 @@ met yet, with its reason, and every part of the specification not built yet.
 | `make check` | the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make flow` | the scrambler through the stock OpenROAD flow, into build/flow (about a minute) |
 | `make logic` | the routed scrambler as build/scrambler.spice and column16_timing's clock path as build/clock_path.spice, after `make flow` |
-| `make macro` | builds the routed scrambler and the column's GDS and runs macro_checkerboard at typical |
+| `make macro` | builds the routed scrambler and the column's GDS and runs macro_checkerboard at typical, at 1.2 V and at 0.6 V |
 | `make logic-bench` | the scrambler around 16 column models in Icarus, into build/logic (about 11 s) |
 | `make gds` | builds build/gds/column.gds from layout/column.py |
 | `make layout-png` | draws doc/column_layout.png from the GDS |
