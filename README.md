@@ -58,8 +58,10 @@ runs are:
 - Run P: `bash .ci/run` on a clean clone of commit 95afc55, with ../shared beside it and an empty
   HOME, on this machine's 8 cores. It builds the flow, the routed scrambler, the clock path and
   the column's GDS, runs every test and then `signoff run` on both configurations. Every figure
-  of the table comes from it unless the row names another run. The later commits change the
-  Makefile's export of PDK_ROOT and FLOW_HOME and documents only.
+  of the table comes from it unless the row names another run. The later commits export
+  PDK_ROOT and FLOW_HOME from the Makefile, read the timing records through measure/ngspice_text.py
+  and change documents. After them the 181 tests and `make macro test` in a fresh clone passed
+  (section "Getting started"), but the whole of CI was not run again.
 - Run U: `make unscrambled-records` at commit d351c9e, column64_margin's 30 samples at fast_hot,
   0.75 V, 0 C and 85 C with the column unscrambled (datasheet/records.toml).
 - Runs M and N: CI on clean clones of the first release (commits d91f477 and a48b53c), at a
