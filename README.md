@@ -60,8 +60,9 @@ runs are:
   the column's GDS, runs every test and then `signoff run` on both configurations. Every figure
   of the table comes from it unless the row names another run. The later commits export
   PDK_ROOT and FLOW_HOME from the Makefile, read the timing records through measure/ngspice_text.py
-  and change documents. After them the 181 tests and `make macro test` in a fresh clone passed
-  (section "Getting started"), but the whole of CI was not run again.
+  and change documents. `make macro test` passed in a fresh clone of commit be88abf (section
+  "Getting started") and the 181 tests passed after the last code change, but the whole of CI
+  was not run again.
 - Run U: `make unscrambled-records` at commit d351c9e, column64_margin's 30 samples at fast_hot,
   0.75 V, 0 C and 85 C with the column unscrambled (datasheet/records.toml).
 - Runs M and N: CI on clean clones of the first release (commits d91f477 and a48b53c), at a
