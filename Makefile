@@ -62,7 +62,7 @@ logic-bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the macro writing and reading a checkerboard at the typical corner
+# the macro writing and reading a checkerboard at the typical corner, at 1.2 V and at 0.6 V
 macro: logic gds
 	signoff sim signoff/sram16x16.toml macro_checkerboard --corner typical
 
@@ -193,7 +193,7 @@ scrambling-records: $(foreach supply,$(SCRAMBLING_SUPPLIES),build/records/model_
 # UNSCRAMBLED RECORDS
 # column64_margin's rows beside the same column unscrambled, at fast_hot, 0.75 V, 0 C and 85 C. The
 # unscrambled deck keeps the scrambled deck's devices in the same order, so each sample draws the
-# same mismatch in both. About 50 core-minutes for 30 samples.
+# same mismatch in both. About 50 core-minutes for 30 samples at each temperature.
 UNSCRAMBLED_SAMPLES ?= 30
 
 .PHONY: unscrambled-records
