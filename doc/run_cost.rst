@@ -77,7 +77,9 @@ most 10 mV), which grows fast once the precharge after a slow_cold access has to
 At 35 ns the row holds on nominal devices, but with the 30 mismatch samples of the window rows
 at slow_cold (``--samples 30``, same copy) the droop ranged from 1.9 to 10.05 mV, and one sample
 missed the limit. The shortest period of this sweep at which every sample holds is 40 ns, so
-the benches and the datasheet take 40 ns from 0.75 V to 1.08 V. Below 0.75 V the benches keep
+the benches and the datasheet take 40 ns from 0.75 V to 1.08 V. At 40 ns the 300 samples at
+slow_cold of the timing records (run R, on the deck with its new start path) gave a droop of at
+most 2.46 mV, 0.59 mV on average. Below 0.75 V the benches keep
 100 ns, which the 0.6 V read and the column model's records down to 0.45 V need. The period has
 no maximum.
 
