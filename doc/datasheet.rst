@@ -295,8 +295,9 @@ Mismatch and crossing records
 -----------------------------
 
 The read and write windows that the replica sets were run with 300 mismatch samples at
-slow_cold and sf_cold (run B, note "Mismatch records of the read and write windows"), on the extracted column with the rest
-schematic and the bench's modelled clock tree of that run.
+slow_cold and sf_cold (run R, note "Mismatch records of the read and write windows"), on the
+extracted column with the rest schematic and the clock path cut from the routed scrambler, at
+the 40 ns period.
 
 .. list-table::
    :header-rows: 1
@@ -306,20 +307,20 @@ schematic and the bench's modelled clock tree of that run.
      - slow_cold
      - sf_cold
    * - read window ln(available over needed), mean and sigma
-     - 0.630, 0.093
-     - 0.652, 0.088
+     - 0.628, 0.087
+     - 0.649, 0.081
    * - write window ln, mean and sigma
-     - 2.318, 0.080
-     - 2.441, 0.085
+     - 2.318, 0.074
+     - 2.437, 0.078
    * - read slack, mean less 3 sigma
-     - 2.38 ns
-     - 1.79 ns
+     - 2.46 ns
+     - 1.85 ns
    * - write slack, mean less 3 sigma
-     - 7.42 ns
-     - 5.39 ns
+     - 7.44 ns
+     - 5.38 ns
    * - start slack, worst sample
-     - 1.67 ns
-     - 1.88 ns
+     - 1.07 ns
+     - 1.44 ns
    * - written cells that held their value
      - 300 of 300
      - 300 of 300
@@ -327,7 +328,7 @@ schematic and the bench's modelled clock tree of that run.
 Each block's shortest bench was also run at the supply and temperature crossings that the
 corners leave out, ss 0 C 1.32 V and ff 85 C 0.75 V, and the timer's replica load was run
 against a MIM capacitor of the same value (run D, note "Crossings of supply and temperature"). No block stopped working
-and no row was missed. At ff 85 C 0.75 V the 64-row access is 8.50 ns and the margins 465 mV
+and no row was missed. At ff 85 C 0.75 V the 64-row access is 8.54 ns and the margins 467 mV
 (stored 1) and 286 mV (stored 0) on nominal devices.
 
 Logic, flow and model
@@ -441,9 +442,9 @@ Runs
 
    * - Run
      - What was run
-   * - B
-     - ``make timing-records TIMING_SAMPLES=300 TIMING_JOBS=6``, 300 mismatch samples of
-       column16_timing at slow_cold and sf_cold, on the deck before the routed clock tree
+   * - R
+     - ``make timing-records`` on a clone of commit 95afc55, 300 mismatch samples of
+       column16_timing at slow_cold and sf_cold, the two corners side by side on 4 cores each
    * - C
      - ``signoff run signoff/column.toml``, the drawn column alone
    * - D

@@ -359,7 +359,7 @@ met yet, with its reason, and every part of the specification not built yet.
 | `make logic-bench` | the scrambler around 16 column models in Icarus, into build/logic (about 11 s) |
 | `make gds` | builds build/gds/column.gds from layout/column.py |
 | `make layout-png` | draws doc/column_layout.png from the GDS |
-| `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (4,000 s on 8 cores with TIMING_JOBS=6, not in CI) |
+| `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (about 530 core-minutes, not in CI) |
 | `make unscrambled-records` | column64_margin's 30 samples at fast_hot, 0.75 V, 0 C and 85 C with the column unscrambled, into build/records/unscrambled.txt (about 50 core-minutes, not in CI) |
 | `make -j2 crossings` | each block's shortest bench at the supply and temperature crossings, and the replica against a MIM load, into build/crossings/table.txt (about 10 minutes on two cores at the first release, not in CI) |
 | `make datasheet-runs` | the standby split, the 64-row bench over supply and temperature and its read waveforms, from datasheet/records.toml (about 20 core-minutes, not in CI) |
