@@ -1,18 +1,8 @@
-import os
 import sys
 
 import klayout.db as db
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
-
-LAYERS = {
-    "activ": (1, 0), "psd": (14, 0), "nwell": (31, 0), "poly": (5, 0), "cont": (6, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-}
-LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
-PINS = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2)}
+from draw import Drawing, new_layout, write
 
 # Coordinates are in nm. The bit cell's origin is the left edge of the WBL contact on the VSS rail.
 ROWS = 16
@@ -23,41 +13,6 @@ RAIL = 100  # half width of the horizontal supply rails
 WWL_TRACK, RWL_TRACK = 2115, 450  # Metal3 centre lines inside a row
 WBL_X, WBLB_X, RBL_X = 165, 2190, 3720  # Metal2 centre lines
 PERIPHERY_BOTTOM = -7655
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.devices = {}
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
-
-    def device(self, kind, width, length, x, y, rotation=0):
-        key = (kind, width, length)
-        if key not in self.devices:
-            self.devices[key] = self.layout.create_cell(kind, "SG13_dev", {"w": width, "l": length, "ng": "1"})
-        self.cell.insert(db.CellInstArray(self.devices[key].cell_index(), db.Trans(rotation, False, x, y)))
-
-    def poly_contact(self, x, y, pad_x=300, pad_y=300, metal_x=160, metal_y=260):
-        self.box("poly", x - pad_x // 2, y - pad_y // 2, x + pad_x // 2, y + pad_y // 2)
-        self.box("cont", x - 80, y - 80, x + 80, y + 80)
-        self.box("metal1", x - metal_x // 2, y - metal_y // 2, x + metal_x // 2, y + metal_y // 2)
-
-    def via1(self, x, y, metal1=(210, 290), metal2=(200, 290)):
-        self.box("via1", x - 95, y - 95, x + 95, y + 95)
-        self.box("metal1", x - metal1[0] // 2, y - metal1[1] // 2, x + metal1[0] // 2, y + metal1[1] // 2)
-        self.box("metal2", x - metal2[0] // 2, y - metal2[1] // 2, x + metal2[0] // 2, y + metal2[1] // 2)
-
-    def via2(self, x, y, metal2=(200, 290), metal3=(290, 200)):
-        self.box("via2", x - 95, y - 95, x + 95, y + 95)
-        self.box("metal2", x - metal2[0] // 2, y - metal2[1] // 2, x + metal2[0] // 2, y + metal2[1] // 2)
-        self.box("metal3", x - metal3[0] // 2, y - metal3[1] // 2, x + metal3[0] // 2, y + metal3[1] // 2)
-
-    def label(self, layer, text, x, y, half=100):
-        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(x, y)))
-        self.cell.shapes(self.layout.layer(*PINS[layer])).insert(db.Box(x - half, y - half, x + half, y + half))
 
 
 # BIT CELL
@@ -146,13 +101,8 @@ def bitcell(layout):
     draw.box("metal1", 1090, 2520, 1250, height)
 
     # substrate tie under VSS, well tie under VDD
-    draw.box("activ", 300, -150, 3450, 150)
-    draw.box("psd", 270, -180, 3480, 180)
-    for x in range(400, 3300, 400):
-        draw.box("cont", x, -80, x + 160, 80)
-    draw.box("activ", 2400, height - 150, 3300, height + 150)
-    for x in range(2500, 3200, 400):
-        draw.box("cont", x, height - 80, x + 160, height + 80)
+    draw.tie(300, 3450, 0)
+    draw.tie(2400, 3300, height, substrate=False)
     draw.box("nwell", 20, 1930, 3540, height)
 
     # The pull-ups' pSD is joined over the VDD rail to the mirrored row's, since the gap between
@@ -285,10 +235,7 @@ def periphery(layout):
         draw.box("metal1", x, -4355, x + 160, -3600)
         draw.box("metal1", x, bottom, x + 160, -6800)
     draw.box("nwell", -110, -5265, VDD_SPINE[1], -3490)
-    draw.box("activ", 300, bottom - 150, 3450, bottom + 150)
-    draw.box("psd", 270, bottom - 180, 3480, bottom + 180)
-    for x in range(400, 3300, 400):
-        draw.box("cont", x, bottom - 80, x + 160, bottom + 80)
+    draw.tie(300, 3450, bottom)
     return cell
 
 
@@ -322,13 +269,8 @@ def column(layout):
 
 
 def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    cell = column(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    print(f"wrote {path}: {cell.dbbox().width():.3f} x {cell.dbbox().height():.3f} um")
+    layout = new_layout()
+    write(layout, column(layout), path)
 
 
 if __name__ == "__main__":
