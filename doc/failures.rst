@@ -592,3 +592,65 @@ Each run is still over the budget of 20 minutes of one core (1,352 to 1,581 s in
 macro_cpu stays on signoff/pending. chgtol 5e-16 is the loosest charge tolerance we tried that kept
 every figure within 1% on the cut deck, and trtol 10, which took 13% fewer iterations on the cut
 deck at typical, has not been run at every corner.
+
+Raised truncation tolerance in the macro decks
+----------------------------------------------
+
+*Failed:* trtol 10 on top of the decks' chgtol 5e-16 took 12 to 19% fewer iterations on the full
+decks, but it moved t_acc at fast_hot by 1.36% against run P, more than the 1% that a printed
+figure may move, so it was not taken.
+
+*Cause:* as with the charge tolerance (entry above), a looser truncation test accepts longer steps
+across the switching events, and the Q crossing after the clock edge moves later. On the cut deck
+at typical trtol 10 had moved t_acc by only 0.21%, and fast_hot, where the edges are fastest,
+moves most.
+
+*Fix:* none; both decks keep ``.option chgtol=5e-16`` alone. Run S was ``signoff sim
+signoff/sram16x16.toml macro_checkerboard macro_image --samples 0 -j 6`` on a copy of commit
+34af769 with ``.option chgtol=5e-16 trtol=10`` in both decks, beside three drawing jobs of one or
+two cores each, so its cpu_s is inflated as run P's was by eight macro runs at once. We stopped it
+once fast_hot had moved by more than 1%, so the image at fast_hot, fs_hot, sf_cold and slow_cold
+and the 0.6 V read were not run. Every finished run read back with zero errors.
+
+.. list-table:: Run P to run S (trtol 10), both with chgtol 5e-16, and t_acc and t_qh in run P with the move in run S
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Deck, corner
+     - Iterations
+     - cpu_s
+     - t_acc
+     - t_qh
+   * - macro_checkerboard, typical
+     - 51,168 to 41,792
+     - 1,538 to 1,321
+     - 3.4316 ns, +0.34%
+     - 0.5508 ns, +0.71%
+   * - macro_checkerboard, fast_hot
+     - 48,903 to 40,760
+     - 1,489 to 1,286
+     - 2.9038 ns, +1.36%
+     - 0.3831 ns, +0.18%
+   * - macro_checkerboard, slow_cold
+     - 45,983 to 38,596
+     - 1,421 to 1,223
+     - 16.0751 ns, +0.39%
+     - 3.8050 ns, -0.39%
+   * - macro_checkerboard, sf_cold
+     - 48,707 to 41,399
+     - 1,505 to 1,336
+     - 10.9331 ns, +0.62%
+     - 2.3654 ns, +0.86%
+   * - macro_checkerboard, fs_hot
+     - 46,864 to 41,339
+     - 1,464 to 1,300
+     - 10.0279 ns, +0.68%
+     - 1.9367 ns, -0.08%
+   * - macro_image, typical
+     - 51,496 to 41,945
+     - 1,581 to 1,316
+     - 3.4326 ns, +0.16%
+     - 0.5508 ns, +0.73%
+
+Even at trtol 10 every run took more than the 20 minutes of one core that a macro run may take
+(1,223 to 1,336 s), so no setting that we tried within the 1% bound meets that budget.

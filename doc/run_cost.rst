@@ -175,7 +175,9 @@ of 20 minutes of one core (macro_cpu on signoff/pending). A quarter of each run'
 rejected by the truncation test, which no setting that we tried without moving a figure removes
 (design failure notes, "Macro decks reject a quarter of their time points"). Of the remaining
 levers we measured on a cut deck, trtol 10 took 13% fewer iterations at typical with t_acc
-0.21% later, and has not been run on the full decks.
+0.21% later. On the full decks (run S) it took 12 to 18% fewer iterations but moved t_acc at
+fast_hot by 1.36%, so it was not taken (design failure notes, "Raised truncation tolerance in the
+macro decks").
 
 CI
 --

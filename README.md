@@ -71,6 +71,8 @@ runs are:
 - Run R: `make timing-records`, 300 mismatch samples of column16_timing at slow_cold and sf_cold,
   in the note "Mismatch records of the read and write windows" in doc/.
 - Run D: `make -j2 crossings`, in the note "Crossings of supply and temperature" in doc/.
+- Run S: both macro decks with trtol 10 added to their charge tolerance, on a copy of commit
+  34af769, in the design failure notes ("Raised truncation tolerance in the macro decks").
 - Runs F, J, K and L: the flow (section Flow), the datasheet's curves, the scrambling records
   and their transistor check, described in the datasheet in doc/.
 
@@ -338,8 +340,9 @@ Against the first release (run N: 1:21:47 and 493 core-minutes) three changes cu
 Every ngspice run uses `method=trap reltol=1e-3 chgtol=1e-16 klu rshunt=1e13` from the
 configuration except for that one override. The note "Run cost" in doc/ gives the settings, the
 period sweep, the macro runs and their iterations, and the design failure notes give the
-comparison of tolerances ("Looser tolerances in the macro decks") and the cause of the rejected
-time points ("Macro decks reject a quarter of their time points").
+comparison of tolerances ("Looser tolerances in the macro decks" and "Raised truncation
+tolerance in the macro decks", run S) and the cause of the rejected time points ("Macro decks
+reject a quarter of their time points").
 
 ## Sign-off and tools
 
