@@ -58,13 +58,12 @@ def write_driver(layout):
     draw.tie(300, 4000, VDD_RAIL, substrate=False)
 
     # WD to the input inverter, from a Metal2 pin at the top edge
-    # The gate contact sits below the gate track, so that wd_n can pass above it.
-    x = INPUT + 555
-    draw.poly_contact(x, 1070, metal_x=260, metal_y=160)
-    draw.box("poly", INPUT + GATE - 65, 920, x + 150, 1220)
-    draw.box("metal1", x - 130, 990, x + 130, 1300)
-    draw.via1(x, 1300, metal1=(260, 290))
-    draw.box("metal2", x - 100, 1300, x + 100, TOP)
+    # The gate contact sits above the pull-up, so that WD stays short and crosses no other signal.
+    x, y = INPUT + 190, narrow_pmos_top + 300
+    draw.box("poly", INPUT + GATE - 65, narrow_pmos_top, INPUT + GATE + 65, y + 150)
+    draw.poly_contact(x, y, pad_x=430, metal_x=400, metal_y=230)
+    draw.via1(x, y, metal1=(400, 230))
+    draw.box("metal2", x - 100, y, x + 100, TOP)
 
     # wd_n to the WBL stage and the buffer
     draw.box("metal1", INPUT + LEFT - 80, NMOS_Y, INPUT + LEFT + 80, narrow_pmos_top)
@@ -94,7 +93,7 @@ def write_driver(layout):
     assert x + 100 + 210 <= RBL_X - 100
 
     # PORTS
-    draw.label("metal2", "WD", INPUT + 555, TOP - 100)
+    draw.label("metal2", "WD", INPUT + 190, TOP - 100)
     draw.label("metal2", "WBL", WBL_X, 100)
     draw.label("metal2", "WBLB", WBLB_X, 100)
     draw.label("metal1", "VDD", sum(VDD_SPINE) // 2, TOP // 2, half=80)
