@@ -3,9 +3,8 @@
 .include cells/bitcell.spice
 
 * The data path has what the start delay leaves after the clock tree and clock-to-Q of the data
-* register, 6 - 3.5 ns at 0.75 V. At 1.2 V and above the start delay is 2 ns and the same share of
-* it is kept.
-.param budget={vdd < 1.08 ? 2.5n : 0.8n}
+* register: 6 - 3.5 ns at 0.75 V and 0 C, and 2 - 0.5 ns from 1.08 V.
+.param budget={vdd < 1.08 ? 2.5n : 1.5n}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -18,8 +17,8 @@ XIN_WD wd wd_src vbench 0 sg13g2_buf_1
 XWRITE wd wbl wblb vdd 0 write_driver
 
 * COLUMN LOAD
-* Wiring of the 16 drawn rows, from the extracted column, and the other 15 access devices with
-* their word lines low. The other rows hold 0.
+* Wiring of the 16 drawn rows, summed from the column's extracted netlist at commit 7bc98f1, and
+* the other 15 access devices with their word lines low. The other rows hold 0.
 CWBL wbl 0 8.53f
 CWBLB wblb 0 9.03f
 CPAIR wbl wblb 0.32f

@@ -43,7 +43,7 @@ def write_driver(layout):
     # The pull-ups' pSD runs to the left edge, where it meets the mirrored neighbour's, since the
     # gap between the two would be narrower than pSD.b allows.
     draw.box("psd", CELL_LEFT, PMOS_Y - 300, WBLB_STAGE + 810 + 180, wide_pmos_top + 300)
-    draw.box("nwell", -305, GATE_TRACK, VDD_SPINE[1], TOP)
+    draw.box("nwell", -305, GATE_TRACK, VDD_SPINE[1], TOP)  # overlaps the mirrored neighbours' wells
 
     # SUPPLIES
     source_straps(draw, WBL_STAGE + RIGHT, wbl_nmos_top, wide_pmos_top)
@@ -83,7 +83,7 @@ def write_driver(layout):
     draw.box("metal2", WBL_X - 100, 0, WBL_X + 100, 950)
 
     # WBLB
-    # The drains are joined on Metal2, which leaves the gate track free for wd_buf below it. The
+    # The drains are joined on Metal2, which leaves the gate track free for wd_buf under it. The
     # line turns along the bottom edge to the column's track and keeps 0.28 um off RBL's.
     x = WBLB_STAGE + LEFT
     draw.via1(x, 950)
