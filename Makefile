@@ -97,6 +97,7 @@ check: flow logic gds test
 
 gds:
 	$(PYTHON) layout/column.py build/gds/column.gds
+	$(PYTHON) layout/write_driver.py build/gds/write_driver.gds
 
 layout-png: gds
 	$(PYTHON) scripts/layout_png.py build/gds/column.gds doc/column_layout.png
