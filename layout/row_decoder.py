@@ -8,7 +8,8 @@ from draw import Drawing, new_layout, write
 
 # Coordinates are in nm. A cell's own frame has its VSS rail at y = 0 and its VDD rail at CELL_HEIGHT.
 M2_PITCH = 420
-PA_LINE, PB_LINE, EN_LINE = 850, 1280, 1700  # Metal3 inputs of a word-line driver, clear of both word lines
+PRE_PITCH, EN_GAP = 630, 1260  # wide, since neighbouring tracks put most of the load on WEN_R and WEN_W
+PA_LINE, PB_LINE, EN_LINE = 860, 1280, 1700  # Metal3 inputs of a word-line driver, clear of both word lines
 NWELL_BOTTOM = 1510
 
 
@@ -210,24 +211,28 @@ def row_decoder(layout):
     driver = wl_driver(layout)
     top = ROWS * CELL_HEIGHT
 
-    # columns of the strip, right to left: RWL driver, tracks, WWL driver
-    read_x = VSS_SPINE[0] - 320 - 4410  # the read driver's well 0.62 um off the bit cell's
-    track_right = read_x
-    tracks = ["WEN_W"] + [f"pre_low{k}" for k in range(4)] + [f"pre_high{k}" for k in range(4)] + ["WEN_R"]
-    track_left = track_right - (2 * 300 + (len(tracks) - 1) * M2_PITCH)
-    track_x = {name: track_left + 300 + M2_PITCH * k for k, name in enumerate(tracks)}
-    write_x = track_left
-    left = write_x - DRIVER_WIDTH
+    # columns of the strip, right to left: WWL driver, tracks, RWL driver
+    # The read driver is the far one, so that no word line crosses it beside its EN line, which
+    # cost WEN_R about 9 fF when it was the near one.
+    write_x = VSS_SPINE[0] - 320 - 4410  # the near driver's well 0.62 um off the bit cell's
+    track_right = write_x
+    tracks = ["WEN_R"] + [f"pre_low{k}" for k in range(4)] + [f"pre_high{k}" for k in range(4)] + ["WEN_W"]
+    offsets = [0] + [EN_GAP + PRE_PITCH * k for k in range(8)] + [2 * EN_GAP + 7 * PRE_PITCH]
+    track_left = track_right - 600 - offsets[-1]
+    track_x = {name: track_left + 300 + offset for name, offset in zip(tracks, offsets)}
+    track_top = {name: 0 for name in tracks}
+    read_x = track_left
+    left = read_x - DRIVER_WIDTH
 
     for row in range(ROWS):
         mirror = row % 2
         base = (row + 1) * CELL_HEIGHT if mirror else row * CELL_HEIGHT
-        draw.instance(driver, read_x, base, rotation=0, mirror=bool(mirror))
-        # The write driver is the read driver mirrored in x.
-        draw.cell.insert(db.CellInstArray(driver.cell_index(), db.Trans(db.Trans.R180 if mirror else db.Trans.M90, write_x, base)))
+        draw.instance(driver, write_x, base, rotation=0, mirror=bool(mirror))
+        # The read driver is the write driver mirrored in x.
+        draw.cell.insert(db.CellInstArray(driver.cell_index(), db.Trans(db.Trans.R180 if mirror else db.Trans.M90, read_x, base)))
 
         # word lines into the column
-        for name, track, x in (("RWL", RWL_TRACK, read_x + WL_X), ("WWL", WWL_TRACK, write_x - WL_X)):
+        for name, track, x in (("WWL", WWL_TRACK, write_x + WL_X), ("RWL", RWL_TRACK, read_x - WL_X)):
             y = row_y(row, track)
             draw.via2(x, y)
             draw.box("metal3", x - 145, y - 100, CELL_LEFT, y + 100)
@@ -238,10 +243,11 @@ def row_decoder(layout):
             y = row_y(row, line)
             draw.box("metal3", track_left, y - 100, track_right, y + 100)
         y = row_y(row, EN_LINE)
-        draw.box("metal3", track_left, y - 100, track_x["WEN_W"] + 145, y + 100)
-        draw.box("metal3", track_x["WEN_R"] - 145, y - 100, track_right, y + 100)
+        draw.box("metal3", track_left, y - 100, track_x["WEN_R"] + 145, y + 100)
+        draw.box("metal3", track_x["WEN_W"] - 145, y - 100, track_right, y + 100)
         for name, line in ((f"pre_low{row % 4}", PA_LINE), (f"pre_high{row // 4}", PB_LINE), ("WEN_W", EN_LINE), ("WEN_R", EN_LINE)):
             draw.via2(track_x[name], row_y(row, line))
+            track_top[name] = max(track_top[name], row_y(row, line) + 145)
 
         # ties under the rails and the well between the tracks
         draw.box("nwell", track_left, row_y(row, NWELL_BOTTOM), track_right, row_y(row, CELL_HEIGHT))
@@ -284,7 +290,7 @@ def row_decoder(layout):
     for net, y in zip(order, lines):
         x, start = columns[net]
         draw.box("metal2", x - 100, start, x + 100, y + 145)
-        draw.box("metal2", track_x[net] - 100, y - 145, track_x[net] + 100, top)
+        draw.box("metal2", track_x[net] - 100, y - 145, track_x[net] + 100, track_top[net])
         low, high = min(x, track_x[net]), max(x, track_x[net])
         if high - low < 2 * M2_PITCH:
             draw.box("metal2", low - 100, y - 145, high + 100, y + 145)
@@ -293,7 +299,7 @@ def row_decoder(layout):
         draw.via2(track_x[net], y)
         draw.box("metal3", low - 145, y - 100, high + 145, y + 100)
     for name in ("WEN_W", "WEN_R"):
-        draw.box("metal2", track_x[name] - 100, -600, track_x[name] + 100, top)
+        draw.box("metal2", track_x[name] - 100, -600, track_x[name] + 100, track_top[name])
         draw.label("metal2", name, track_x[name], -400)
 
     # SUPPLIES
@@ -305,7 +311,7 @@ def row_decoder(layout):
     for y in rails:
         vss = (y // CELL_HEIGHT) % 2 == 0 if y >= 0 else y != -channel - CELL_HEIGHT
         if vss:
-            start = vdd_spine[1] + 180 if y < 0 else write_x - DRIVER_WIDTH + 340
+            start = vdd_spine[1] + 180 if y < 0 else read_x - DRIVER_WIDTH + 340
             draw.box("metal1", start, y - RAIL, VSS_SPINE[1], y + RAIL)
         else:
             draw.box("metal1", vdd_spine[0], y - RAIL, VSS_SPINE[0] - 180, y + RAIL)
