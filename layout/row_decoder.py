@@ -8,7 +8,7 @@ from draw import Drawing, new_layout, write
 
 # Coordinates are in nm. A cell's own frame has its VSS rail at y = 0 and its VDD rail at CELL_HEIGHT.
 M2_PITCH = 420
-PRE_PITCH, EN_GAP = 630, 1260  # wide, since neighbouring tracks put most of the load on WEN_R and WEN_W
+PRE_PITCH, EN_GAP = 630, 1400  # wide, since neighbouring tracks put most of the load on WEN_R and WEN_W
 PA_LINE, PB_LINE, EN_LINE = 860, 1280, 1700  # Metal3 inputs of a word-line driver, clear of both word lines
 NWELL_BOTTOM = 1510
 
@@ -136,9 +136,9 @@ def nand2(draw, x):
 
 
 BUS = {"hi_n": 250, "lo_n": 1750, "hi_buf": 2170, "lo_buf": 2590}
-INVERTER, NAND, SLOT, TIES = 1020, 1530, 280, 1400
+INVERTER, NAND, SLOT, TIES = 1020, 1530, 280, 950
 PAD = 1100  # gate pads of the predecoder
-PREDECODER_WIDTH = TIES + 4 * INVERTER + 4 * (NAND + INVERTER + SLOT)
+PREDECODER_WIDTH = TIES + 4 * INVERTER + 4 * (NAND + INVERTER + SLOT) - SLOT
 
 
 def predecoder(layout):
@@ -192,8 +192,9 @@ def predecoder(layout):
             stub(draw, tap, PAD, y)
         draw.box("metal3", min(taps[name]) - 145, y - 100, max(taps[name]) + 145, y + 100)
 
-    # substrate tie at the row's start, the well and one pSD over every pull-up
-    draw.tie(300, TIES - 300, 0)
+    # well and one pSD over every pull-up
+    # The row has no substrate tie of its own, since the strip's nearest are within 10 um.
+    x -= SLOT
     draw.box("nwell", 0, NWELL_BOTTOM, x, CELL_HEIGHT + 1340)
     draw.box("psd", TIES - 180, 1490, x, CELL_HEIGHT)
     return cell, (hi_pad, lo_pad), outputs
@@ -266,7 +267,7 @@ def row_decoder(layout):
     # through the gaps left beside the low one's output inverters.
     draw.cell.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(db.Trans.M0, low_x, -channel)))
     draw.instance(row_cell, high_x, foot)
-    draw.tie(low_x + 300, low_x + TIES - 300, -channel - CELL_HEIGHT, substrate=False)
+    draw.tie(low_x + 250, low_x + TIES - 250, -channel - CELL_HEIGHT, substrate=False)
     for name, x in zip(("A1", "A0"), pads):
         draw.label("metal2", name, low_x + x, -channel - 1300)
     for name, x in zip(("A3", "A2"), pads):
