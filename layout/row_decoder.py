@@ -213,8 +213,8 @@ def row_decoder(layout):
     top = ROWS * CELL_HEIGHT
 
     # columns of the strip, right to left: WWL driver, tracks, RWL driver
-    # The read driver is the far one, so that no word line crosses it beside its EN line, which
-    # cost WEN_R about 9 fF when it was the near one.
+    # The read driver is the far one, so that no word line passes beside its EN line, which would
+    # add about 9 fF to WEN_R.
     write_x = VSS_SPINE[0] - 320 - 4410  # the near driver's well 0.62 um off the bit cell's
     track_right = write_x
     tracks = ["WEN_R"] + [f"pre_low{k}" for k in range(4)] + [f"pre_high{k}" for k in range(4)] + ["WEN_W"]
@@ -250,9 +250,10 @@ def row_decoder(layout):
             draw.via2(track_x[name], row_y(row, line))
             track_top[name] = max(track_top[name], row_y(row, line) + 145)
 
-        # ties under the rails and the well between the tracks
+        # well between the tracks
         draw.box("nwell", track_left, row_y(row, NWELL_BOTTOM), track_right, row_y(row, CELL_HEIGHT))
 
+    # ties under the rails between the tracks
     for k in range(ROWS + 1):
         y = k * CELL_HEIGHT
         draw.tie(track_left + 200, track_right - 200, y, substrate=k % 2 == 0)
