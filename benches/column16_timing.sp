@@ -69,11 +69,10 @@ XOTHER_ROW0 wwl0 rwl0 vdd 0 other_columns_row
 XOTHER_ROW1 wwl1 rwl1 vdd 0 other_columns_row
 XOTHER_ROW15 wwl15 rwl15 vdd 0 other_columns_row
 XOTHER_CONTROL sae pch_b vdd 0 other_columns_control
-* wires that SAE, PCH_B and WEN cross in the macro
+* SAE and PCH_B across the 15 other columns, whose lumped devices carry no wire. The drawn row
+* decoder carries WEN_R and WEN_W.
 XWIRE_SAE sae 0 cparasitic c=11.6f
 XWIRE_PCH_B pch_b 0 cparasitic c=11.6f
-XWIRE_WEN_R wen_r 0 cparasitic c=7.2f
-XWIRE_WEN_W wen_w 0 cparasitic c=7.2f
 
 * STORED PATTERN
 * Each write overturns the opposite value: row 0 starts at 1 and gets 0, row 1 starts at 0 and gets 1.

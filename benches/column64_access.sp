@@ -54,11 +54,10 @@ XOUT q_load q vbench 0 sg13g2_buf_1
 XOTHER_ROW0 wwl0 rwl0 vdd 0 other_columns_row
 XOTHER_ROW1 wwl1 rwl1 vdd 0 other_columns_row
 XOTHER_CONTROL sae pch_b vdd 0 other_columns_control
-* wires that SAE, PCH_B and WEN cross in the macro
+* SAE and PCH_B across the 15 other columns, whose lumped devices carry no wire. The drawn row
+* decoder carries WEN_R and WEN_W.
 XWIRE_SAE sae 0 cparasitic c=11.6f
 XWIRE_PCH_B pch_b 0 cparasitic c=11.6f
-XWIRE_WEN_R wen_r 0 cparasitic c=7.2f
-XWIRE_WEN_W wen_w 0 cparasitic c=7.2f
 
 * ROWS 16 TO 63
 * Read ports of the unaccessed cells on 48 rows of RBL wire. The wire is taken from the drawn column,

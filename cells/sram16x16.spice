@@ -64,11 +64,4 @@ XWRITE0 WD0 WBL0 WBLB0 VDD VSS write_driver
 XCOL0 WBL0 WBLB0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0
 + RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 PCH_B SAE RBL0 SO0 VDD VSS column
 
-* WIRE LOAD
-* SAE and PCH_B cross 16 drawn columns of 4.55 um, and WEN_R and WEN_W run the 16 drawn rows of
-* 2.82 um along the decoder, at 0.16 fF/um of Metal3.
-XWIRE_SAE SAE VSS cparasitic c=11.6f
-XWIRE_PCH_B PCH_B VSS cparasitic c=11.6f
-XWIRE_WEN_R WEN_R VSS cparasitic c=7.2f
-XWIRE_WEN_W WEN_W VSS cparasitic c=7.2f
 .ends sram16x16

@@ -364,8 +364,6 @@ XOTHER_ROW1 wwl1 rwl1 vdd 0 other_columns_row
 XOTHER_CONTROL sae pch_b vdd 0 other_columns_control
 XWIRE_SAE sae 0 cparasitic c=11.6f
 XWIRE_PCH_B pch_b 0 cparasitic c=11.6f
-XWIRE_WEN_R wen_r 0 cparasitic c=7.2f
-XWIRE_WEN_W wen_w 0 cparasitic c=7.2f
 
 VQB_OTHER qb_other 0 0
 {rows}XWIRE_ROWS rbl 0 cparasitic c={wire}
