@@ -69,8 +69,38 @@ XSLAVE_KEEP_N1 SKN WLEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.029p
 XDUMMY_GATE WLEN VDD DUMMY_EN_B VDD VSS timer_nand2
 XDUMMY_EN DUMMY_EN_B DUMMY_EN VDD VSS timer_inverter wn=1u wp=1.5u
 XDUMMY_DRIVER VDD VDD DUMMY_EN DUMMY_WL VDD VSS wl_driver
-XWIRE_DUMMY_EN DUMMY_EN VSS cparasitic c=34f $ the other 15 wl_driver inputs on WEN_R (26 fF by charge) and its wire
-XWIRE_DUMMY_WL DUMMY_WL VSS cparasitic c=16.5f $ a drawn read word line, 1.03 fF a cell extracted
+* The other 15 wl_driver enable inputs on WEN_R, each its EN gate pair with source and drain on the
+* supply, drawn as fingers of one pair. Their wire and that of the dummy read word line are extracted.
+XEN_LOAD_N1 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u $ as XNEN of a wl_driver
+XEN_LOAD_N2 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N3 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N4 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N5 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N6 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N7 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N8 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N9 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N10 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N11 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N12 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N13 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N14 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_N15 VSS DUMMY_EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
+XEN_LOAD_P1 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u $ as XPEN of a wl_driver
+XEN_LOAD_P2 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P3 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P4 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P5 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P6 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P7 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P8 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P9 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P10 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P11 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P12 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P13 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P14 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
+XEN_LOAD_P15 VDD DUMMY_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u
 XDUMMY_GATE1 VSS DUMMY_WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a read-access gate, 12 with the 4 stacks below
 XDUMMY_GATE2 VSS DUMMY_WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDUMMY_GATE3 VSS DUMMY_WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -1,0 +1,380 @@
+import sys
+
+import klayout.db as db
+
+from draw import LAYERS, Drawing, new_layout, write
+
+# Coordinates are in nm. Every block here is one row of devices, NMOS along the VSS rail at y=0 and
+# PMOS hanging from the VDD rail, with gate contacts between them. Nets leave the row on Metal2 at
+# their own x and run along Metal3 tracks over the PMOS.
+VSS_Y, VDD_Y = 0, 5300
+RAIL = 150
+N_BOTTOM = 600
+P_TOP = 4500
+N_CONTACT, P_CONTACT = 2150, 2650  # gate contacts of the NMOS and of the PMOS, or of both when joined
+TRACK_BOTTOM, TRACK_PITCH = 4800, 420
+METAL2_PITCH = 510
+SITE_MARGIN = 360  # from the last Metal2 column of a site to the first terminal of the next
+RAILS = ("VDD", "VSS")
+
+
+# DEVICES
+def shape(drawing, kind, width, length, fingers=1):
+    """Terminal x, finger poly spans, and activ height of one kit PCell, read from the PCell itself."""
+    layout = drawing.layout
+    key = (kind, width, length, fingers)
+    if key not in drawing.devices:
+        drawing.devices[key] = layout.create_cell(kind, "SG13_dev", {"w": width, "l": length, "ng": str(fingers)})
+    cell = drawing.devices[key]
+
+    def boxes(layer):
+        return [item.bbox() for item in cell.shapes(layout.layer(*LAYERS[layer])).each()]
+
+    terminals = sorted({(box.left + box.right) // 2 for box in boxes("cont")})
+    fingers_x = sorted({(box.left, box.right) for box in boxes("poly")})
+    poly_bottom = min(box.bottom for box in boxes("poly"))
+    poly_top = max(box.top for box in boxes("poly"))
+    activ = db.Box()
+    for box in boxes("activ"):
+        activ += box
+    return {"terminals": terminals, "fingers": fingers_x, "poly": (poly_bottom, poly_top), "activ": activ}
+
+
+def device(width, length, nets, gate, fingers=1):
+    return {"w": width, "l": length, "nets": nets, "gate": gate, "fingers": fingers}
+
+
+def inverter(a, y, wn="0.3u", wp="0.45u", length="0.13u"):
+    return [{"n": device(wn, length, ["VSS", y], a), "p": device(wp, length, ["VDD", y], a)}]
+
+
+def nand2(a, b, y, mid, width="0.45u"):
+    return [
+        {"n": device(width, "0.13u", [y, mid], a), "p": device(width, "0.13u", [y, "VDD"], a)},
+        {"n": device(width, "0.13u", [mid, "VSS"], b), "p": device(width, "0.13u", [y, "VDD"], b)},
+    ]
+
+
+def nor2(a, b, y, mid):
+    return [
+        {"n": device("0.3u", "0.13u", ["VSS", y], a), "p": device("0.6u", "0.13u", ["VDD", mid], a)},
+        {"n": device("0.3u", "0.13u", ["VSS", y], b), "p": device("0.6u", "0.13u", [mid, y], b)},
+    ]
+
+
+def pass_gate(a, b, gate_n, gate_p):
+    return [{"n": device("0.3u", "0.13u", [a, b], gate_n), "p": device("0.3u", "0.13u", [a, b], gate_p)}]
+
+
+def keeper(hold, out, gate_n, gate_p, kp, kn):
+    """Clocked inverter of minimum devices, the outer pair on hold and the inner pair clocked."""
+    return [
+        {"n": device("0.15u", "0.13u", ["VSS", kn], hold), "p": device("0.15u", "0.13u", ["VDD", kp], hold)},
+        {"n": device("0.15u", "0.13u", [kn, out], gate_n), "p": device("0.15u", "0.13u", [kp, out], gate_p)},
+    ]
+
+
+def wl_driver(en, wl):
+    """The decoder's word-line driver with both predecoded inputs held high."""
+    return [
+        {"n": device("0.9u", "0.13u", ["NAND", "MID1"], en), "p": device("0.6u", "0.13u", ["NAND", "VDD"], en)},
+        {"n": device("0.9u", "0.13u", ["MID1", "MID0"], "VDD"), "p": device("0.15u", "0.13u", ["NAND", "VDD"], "VDD")},
+        {"n": device("0.9u", "0.13u", ["MID0", "VSS"], "VDD"), "p": device("0.15u", "0.13u", ["NAND", "VDD"], "VDD")},
+        {"n": device("1.2u", "0.13u", ["VSS", wl], "NAND"),
+         "p": device("2.4u", "0.13u", ["VDD", wl, "VDD"], "NAND", fingers=2)},
+    ]
+
+
+def mirrored(sites):
+    return [{kind: dict(spec, nets=spec["nets"][::-1]) for kind, spec in site.items()} for site in sites[::-1]]
+
+
+# ROW
+class Row:
+    def __init__(self, layout, cell):
+        self.draw = Drawing(layout, cell)
+        self.layout, self.cell = layout, cell
+        self.x = 0
+        self.columns = []  # Metal2 risers: x, bottom, net
+        self.lane_terminals = {"n": [], "p": []}  # x, net, in order
+        self.shapes = {}
+        self.quiet, self.on_top, self.reach = (), (), {}
+
+    def shape(self, spec, kind):
+        key = (kind, spec["w"], spec["l"], spec["fingers"])
+        if key not in self.shapes:
+            self.shapes[key] = shape(self.draw, "nmos" if kind == "n" else "pmos", spec["w"], spec["l"], spec["fingers"])
+        return self.shapes[key]
+
+    def box(self, *args):
+        self.draw.box(*args)
+
+    def via_stack_up(self, x, y, net):
+        self.draw.via1(x, y)
+        self.columns.append((x, y - 145, net))
+
+    def site(self, n=None, p=None, local=()):
+        """One column of devices. Returns the x of its last Metal2 column."""
+        left = self.x
+        activ_right = left
+        gates = []
+        for kind, spec in (("n", n), ("p", p)):
+            if spec is None:
+                continue
+            geometry = self.shape(spec, kind)
+            height = geometry["activ"].height()
+            y = N_BOTTOM if kind == "n" else P_TOP - height
+            self.draw.device("nmos" if kind == "n" else "pmos", spec["w"], spec["l"], left, y, fingers=spec["fingers"])
+            activ_right = max(activ_right, left + geometry["activ"].right)
+            assert len(spec["nets"]) == len(geometry["terminals"]), spec
+            for offset, net in zip(geometry["terminals"], spec["nets"]):
+                x = left + offset
+                self.lane_terminals[kind].append((x, net))
+                if kind == "n" and net == "VSS":
+                    self.box("metal1", x - 80, VSS_Y, x + 80, y + 150)
+                elif kind == "p" and net == "VDD":
+                    self.box("metal1", x - 80, y + height - 150, x + 80, VDD_Y)
+                elif net in local:
+                    top = y + max(height, 600) if kind == "n" else y + height
+                    bottom = y if kind == "n" else y + height - max(height, 600)
+                    self.box("metal1", x - 80, bottom, x + 80, top)
+                elif net in RAILS:
+                    raise ValueError(f"{net} on a {kind} terminal at {x}")
+                else:
+                    # stretched to the minimum Metal1 area
+                    if kind == "n":
+                        self.box("metal1", x - 80, y, x + 80, y + max(height, 600))
+                    else:
+                        self.box("metal1", x - 80, y + height - max(height, 600), x + 80, y + height)
+                    self.via_stack_up(x, N_BOTTOM + 150 if kind == "n" else P_TOP - 150, net)
+            gates.append((kind, spec, geometry, y, height))
+
+        # gates
+        terminals = [x for lane in self.lane_terminals.values() for x, _ in lane if x >= left]
+        column = max(terminals) + METAL2_PITCH
+        joined = n is not None and p is not None and n["gate"] == p["gate"]
+        contact_y = {"n": N_CONTACT, "p": N_CONTACT if joined else P_CONTACT}
+        spans = {}
+        for kind, spec, geometry, y, height in gates:
+            contact = contact_y[kind]
+            for finger_left, finger_right in geometry["fingers"]:
+                if kind == "n":
+                    self.box("poly", left + finger_left, y + geometry["poly"][1] - 50, left + finger_right, contact)
+                else:
+                    self.box("poly", left + finger_left, contact, left + finger_right, y + geometry["poly"][0] + 50)
+                span = spans.setdefault(contact, [left + finger_left, left + finger_right])
+                span[0], span[1] = min(span[0], left + finger_left), max(span[1], left + finger_right)
+        for contact, (span_left, span_right) in spans.items():
+            net = n["gate"] if contact == N_CONTACT and n is not None else p["gate"]
+            self.box("poly", span_left, contact - 150, span_right, contact + 150)
+            x = (span_left + span_right) // 2 if span_right - span_left < 300 else span_right - 150
+            self.draw.poly_contact(x, contact)
+            self.box("metal1", x - 80, contact - 130, column + 105, contact + 130)
+            self.draw.via1(column, contact)
+            if net == "VDD":
+                self.box("metal2", column - 100, contact - 145, column + 100, VDD_Y + 145)
+                self.draw.via1(column, VDD_Y)
+                self.columns.append((column, contact - 145, "VDD@rail"))
+            else:
+                self.columns.append((column, contact - 145, net))
+            column += METAL2_PITCH
+        self.x = max(column - METAL2_PITCH + SITE_MARGIN, activ_right + 210)
+        return self
+
+    def read_port(self, word_line, bit_line):
+        """The bit cell's read port, pull-down on the left with its gate on VDD, both on one strip."""
+        left = self.x
+        self.draw.device("nmos", "0.3u", "0.13u", left, N_BOTTOM)
+        self.draw.device("nmos", "0.3u", "0.13u", left + 510, N_BOTTOM)
+        self.box("metal1", left + 70, VSS_Y, left + 230, N_BOTTOM + 150)
+        self.box("metal1", left + 580, N_BOTTOM, left + 740, N_BOTTOM + 600)  # MID, stretched to the minimum Metal1 area
+        self.lane_terminals["n"] += [(left + 150, "VSS"), (left + 660, "READ_PORT_MID"), (left + 1170, bit_line)]
+        self.box("metal1", left + 1090, N_BOTTOM, left + 1250, N_BOTTOM + 600)
+        self.via_stack_up(left + 1170, N_BOTTOM + 150, bit_line)
+
+        # pull-down gate up to the VDD rail on Metal1, access gate out on Metal2
+        self.box("poly", left + 340, N_BOTTOM + 430, left + 470, P_CONTACT)
+        self.draw.poly_contact(left + 405, P_CONTACT)
+        self.box("metal1", left + 325, P_CONTACT, left + 485, VDD_Y)
+        self.box("poly", left + 850, N_BOTTOM + 430, left + 980, N_CONTACT)
+        self.draw.poly_contact(left + 915, N_CONTACT)
+        column = left + 1170 + METAL2_PITCH
+        self.box("metal1", left + 835, N_CONTACT - 130, column + 105, N_CONTACT + 130)
+        self.draw.via1(column, N_CONTACT)
+        self.columns.append((column, N_CONTACT - 145, word_line))
+        self.x = column + SITE_MARGIN
+
+    def group(self, sites, local=()):
+        for site in sites:
+            self.site(site.get("n"), site.get("p"), local)
+
+    def bridges(self, local):
+        """Metal1 joins of the local nets of a gate, between neighbouring terminals in one lane."""
+        for kind, terminals in self.lane_terminals.items():
+            y = N_BOTTOM + 40 if kind == "n" else P_TOP - 240
+            for (x0, net0), (x1, net1) in zip(terminals, terminals[1:]):
+                if net0 == net1 and net0 in local:
+                    self.box("metal1", x0 - 80, y, x1 + 80, y + 200)
+            for net in local:
+                count = sum(1 for _, name in terminals if name == net)
+                pairs = sum(1 for (_, a), (_, b) in zip(terminals, terminals[1:]) if a == b == net)
+                assert count in (0, pairs + 1), f"{net} is not a chain of neighbours in the {kind} lane"
+
+    def wire(self, ports):
+        """Risers up to one Metal3 track a net, tracks packed from the left."""
+        spans = {}
+        for x, bottom, net in self.columns:
+            if net == "VDD@rail":
+                continue
+            span = spans.setdefault(net, [x, x])
+            span[0], span[1] = min(span[0], x), max(span[1], x)
+        for net in ports:
+            if net in spans and spans[net][1] - spans[net][0] < 1000:
+                spans[net][1] = spans[net][0] + 1000
+        for net, length in self.reach.items():
+            spans[net][0] = min(spans[net][0], spans[net][1] - length)
+
+        # Quiet nets go first, each with its neighbouring tracks kept clear over its span, and the
+        # nets that go on top are placed last.
+        occupied = {}
+        tracks = {}
+
+        def free(index, low, high):
+            return all(high + 145 + 230 <= start or low - 145 >= stop + 145 + 230 for start, stop in occupied.get(index, []))
+
+        for net in self.quiet:
+            index = 0
+            while not all(free(index + step, *spans[net]) for step in (-1, 0, 1) if index + step >= 0):
+                index += 1
+            tracks[net] = index
+            for step in (-1, 0, 1):
+                occupied.setdefault(index + step, []).append(tuple(spans[net]))
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+            if net in tracks or net in self.on_top:
+                continue
+            index = 0
+            while not free(index, low, high):
+                index += 1
+            tracks[net] = index
+            occupied.setdefault(index, []).append((low, high))
+        for net in self.on_top:
+            tracks[net] = max(tracks.values()) + 1
+        self.tracks = {net: TRACK_BOTTOM + index * TRACK_PITCH for net, index in tracks.items()}
+
+        # check the risers before drawing them
+        risers = sorted((x, bottom, self.tracks.get(net, VDD_Y), net) for x, bottom, net in self.columns)
+        for index, (x, bottom, top, net) in enumerate(risers):
+            for other in risers[index + 1:]:
+                if other[0] - x >= 410:
+                    break
+                if other[3] != net and not (other[1] > top + 360 or bottom > other[2] + 360):
+                    raise ValueError(f"Metal2 of {net} and {other[3]} collide at x={x}")
+        for x, bottom, top, net in risers:
+            if net == "VDD@rail":
+                continue
+            self.box("metal2", x - 100, bottom, x + 100, top + 145)
+            self.draw.via2(x, top)
+        for net, y in self.tracks.items():
+            low, high = spans[net]
+            self.box("metal3", low - 145, y - 100, high + 145, y + 100)
+
+    def finish(self, ports, local):
+        self.bridges(local)
+        self.wire([port for port in ports if port not in RAILS])
+        left, right = -300, self.x
+        self.box("metal1", left, VSS_Y - RAIL, right, VSS_Y + RAIL)
+        self.box("metal1", left, VDD_Y - RAIL, right, VDD_Y + RAIL)
+        self.draw.tie(left + 100, right - 100, VSS_Y)
+        self.draw.tie(left + 100, right - 100, VDD_Y, substrate=False)
+        self.box("nwell", left - 200, P_TOP - 1810, right + 200, VDD_Y + 450)
+        self.box("psd", left, P_TOP - 1800, right, P_TOP + 300)
+        for net in ports:
+            if net == "VDD":
+                self.draw.label("metal1", net, left + 200, VDD_Y)
+            elif net == "VSS":
+                self.draw.label("metal1", net, left + 200, VSS_Y)
+            else:
+                x = self.spans_left(net)
+                self.draw.label("metal3", net, x, self.tracks[net])
+
+    def spans_left(self, net):
+        return min(x for x, _, name in self.columns if name == net)
+
+
+# TIMER
+TIMER_PORTS = ["CLK", "RST_N", "RD", "WR", "RBL_REP", "WEN_R", "WEN_W", "PCH_B", "SAE", "VDD", "VSS"]
+TIMER_LOCAL = {"MASTER_MID", "SLAVE_MID", "MKP", "MKN", "SKP", "SKN", "IDLE_MID", "CLEAR_MID", "DUMMY_MID",
+               "READ_MID", "WRITE_MID", "SENSE_MID", "PRECHARGE_MID_N", "MID0", "MID1"}
+
+
+def timer(layout):
+    cell = layout.create_cell("timer")
+    row = Row(layout, cell)
+
+    # start delay
+    chain = ["CLK", "D1", "D2", "D3", "D4", "D5", "D6", "D7", "CLK_DELAYED"]
+    for a, y in zip(chain, chain[1:]):
+        row.group(inverter(a, y, length="0.7u"))
+    row.group(inverter("CLK_DELAYED", "CK_B"))
+    row.group(nor2("RD", "WR", "IDLE", "IDLE_MID"), TIMER_LOCAL)
+    row.group(inverter("IDLE", "ACCESS"))
+
+    # enables, sense and precharge
+    row.group(nand2("WLEN", "RD", "READ_B", "READ_MID"), TIMER_LOCAL)
+    row.group(inverter("READ_B", "WEN_R", "1u", "1.5u"))
+    row.group(nand2("WLEN", "WR", "WRITE_B", "WRITE_MID"), TIMER_LOCAL)
+    row.group(inverter("WRITE_B", "WEN_W", "1u", "1.5u"))
+    row.group(nand2("READ_B", "RST_N", "SENSE", "SENSE_MID"), TIMER_LOCAL)
+    row.group(inverter("SENSE", "SENSE_B"))
+    row.group(inverter("SENSE_B", "SAE", "1u", "1.5u"))
+    hold = ["READ_B", "H1", "H2", "H3", "READ_LATE_B"]
+    for a, y in zip(hold, hold[1:]):
+        row.group(inverter(a, y))
+    row.group(nand2("READ_B", "READ_LATE_B", "PRECHARGE", "PRECHARGE_MID_N"), TIMER_LOCAL)
+    row.group(inverter("PRECHARGE", "PRECHARGE_MID"))
+    row.group(inverter("PRECHARGE_MID", "PCH_B", "1u", "1.5u"))
+
+    # pulse flip-flop
+    row.group(pass_gate("ACCESS", "MASTER", "CK_B", "CLK_DELAYED"), TIMER_LOCAL)
+    row.group(nand2("MASTER", "CLEAR_B", "MASTER_B", "MASTER_MID"), TIMER_LOCAL)
+    row.group(keeper("MASTER_B", "MASTER", "CLK_DELAYED", "CK_B", "MKP", "MKN"), TIMER_LOCAL)
+    row.group(pass_gate("MASTER_B", "SLAVE", "CLK_DELAYED", "CK_B"), TIMER_LOCAL)
+    row.group(nor2("SLAVE", "CLEAR", "WLEN", "SLAVE_MID"), TIMER_LOCAL)
+    row.group(keeper("WLEN", "SLAVE", "CK_B", "CLK_DELAYED", "SKP", "SKN"), TIMER_LOCAL)
+
+    # clear
+    row.group(inverter("RST_N", "RESET_ASYNC"))
+    row.group(inverter("CLEAR_B", "CLEAR"))
+    row.group(nor2("REPLICA_DONE", "RESET_ASYNC", "CLEAR_B", "CLEAR_MID"), TIMER_LOCAL)
+
+    # replica, from its trip stage back to the dummy word line
+    row.group(inverter("RBL_REP", "REPLICA_DONE", "0.5u", "0.45u", "0.4u"))
+    row.site(p=device("0.6u", "0.13u", ["VDD", "RBL_REP"], "WLEN"))
+    for index in range(4):
+        row.read_port("DUMMY_WL", "RBL_REP")
+    row.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
+    row.group(mirrored(wl_driver("DUMMY_EN", "DUMMY_WL")), TIMER_LOCAL)
+    # The other 15 enable inputs on the read enable, as fingers of one pair.
+    row.site(device("13.5u", "0.13u", ["VSS"] * 16, "DUMMY_EN", fingers=15),
+             device("9u", "0.13u", ["VDD"] * 16, "DUMMY_EN", fingers=15))
+    row.group(inverter("DUMMY_EN_B", "DUMMY_EN", "1u", "1.5u"))
+    row.group(nand2("WLEN", "VDD", "DUMMY_EN_B", "DUMMY_MID"), TIMER_LOCAL)
+
+    # The dummy read word line is as long as a row of 16 columns, on a track of its own on top.
+    row.quiet, row.on_top = ("RBL_REP", "DUMMY_EN"), ("DUMMY_WL",)
+    row.reach = {"DUMMY_WL": 16 * 4550}
+    row.finish(TIMER_PORTS, TIMER_LOCAL)
+    return cell
+
+
+def main(name, path):
+    layout = new_layout()
+    cell = {"timer": timer}[name](layout)
+    write(layout, cell, path)
+
+
+if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    if len(arguments) == 1:
+        arguments = ["timer"] + arguments
+    main(*arguments)
