@@ -13,5 +13,5 @@ XLOAD1 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=
 XLOAD2 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * WIRE
-XWIRE RBL_REP VSS cparasitic c=8.0f $ the drawn RBL wire of 16 rows, extracted
+
 .ends replica_load

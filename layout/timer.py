@@ -12,10 +12,12 @@ RAIL = 150
 N_BOTTOM = 600
 P_TOP = 4500
 N_CONTACT, P_CONTACT = 2150, 2650  # gate contacts of the NMOS and of the PMOS, or of both when joined
-TRACK_BOTTOM, TRACK_PITCH = 4800, 420
+TRACK_BOTTOM, TRACK_PITCH = 4800, 630
 METAL2_PITCH = 510
 SITE_MARGIN = 360  # from the last Metal2 column of a site to the first terminal of the next
 RAILS = ("VDD", "VSS")
+RETURN_HALF = 700  # half width of the dummy word line where it runs back over the NMOS
+
 
 
 # DEVICES
@@ -98,7 +100,7 @@ class Row:
         self.columns = []  # Metal2 risers: x, bottom, net
         self.lane_terminals = {"n": [], "p": []}  # x, net, in order
         self.shapes = {}
-        self.quiet, self.on_top, self.reach = (), (), {}
+        self.quiet, self.on_top, self.reach, self.low, self.returns = (), (), {}, {}, {}
 
     def shape(self, spec, kind):
         key = (kind, spec["w"], spec["l"], spec["fingers"])
@@ -250,7 +252,7 @@ class Row:
             for step in (-1, 0, 1):
                 occupied.setdefault(index + step, []).append(tuple(spans[net]))
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-            if net in tracks or net in self.on_top:
+            if net in tracks or net in self.on_top or net in self.low:
                 continue
             index = 0
             while not free(index, low, high):
@@ -260,23 +262,35 @@ class Row:
         for net in self.on_top:
             tracks[net] = max(tracks.values()) + 1
         self.tracks = {net: TRACK_BOTTOM + index * TRACK_PITCH for net, index in tracks.items()}
+        self.tracks.update(self.low)
 
         # check the risers before drawing them
-        risers = sorted((x, bottom, self.tracks.get(net, VDD_Y), net) for x, bottom, net in self.columns)
+        risers = []
+        for x, bottom, net in self.columns:
+            if net == "VDD@rail":
+                risers.append((x, bottom, VDD_Y + 145, net))
+            else:
+                pin, track = bottom + 145, self.tracks[net]
+                risers.append((x, min(pin, track) - 145, max(pin, track) + 145, net))
+        risers.sort()
         for index, (x, bottom, top, net) in enumerate(risers):
             for other in risers[index + 1:]:
                 if other[0] - x >= 410:
                     break
-                if other[3] != net and not (other[1] > top + 360 or bottom > other[2] + 360):
+                if other[3] != net and not (other[1] > top + 230 or bottom > other[2] + 230):
                     raise ValueError(f"Metal2 of {net} and {other[3]} collide at x={x}")
         for x, bottom, top, net in risers:
             if net == "VDD@rail":
                 continue
-            self.box("metal2", x - 100, bottom, x + 100, top + 145)
-            self.draw.via2(x, top)
+            self.box("metal2", x - 100, bottom, x + 100, max(top, bottom + 720))  # at least the minimum Metal2 area
+            self.draw.via2(x, self.tracks[net])
         for net, y in self.tracks.items():
             low, high = spans[net]
             self.box("metal3", low - 145, y - 100, high + 145, y + 100)
+            if net in self.returns:
+                back = self.returns[net]
+                self.box("metal3", low - 145, back - RETURN_HALF, high + 145, back + RETURN_HALF)
+                self.box("metal3", low - 145, min(y, back) - 100, low + 145, max(y, back) + 100)
 
     def finish(self, ports, local):
         self.bridges(local)
@@ -318,6 +332,26 @@ def timer(layout):
     row.group(inverter("CLK_DELAYED", "CK_B"))
     row.group(nor2("RD", "WR", "IDLE", "IDLE_MID"), TIMER_LOCAL)
     row.group(inverter("IDLE", "ACCESS"))
+    row.group(inverter("RST_N", "RESET_ASYNC"))
+
+    # pulse flip-flop
+    row.group(pass_gate("ACCESS", "MASTER", "CK_B", "CLK_DELAYED"), TIMER_LOCAL)
+    row.group(nand2("MASTER", "CLEAR_B", "MASTER_B", "MASTER_MID"), TIMER_LOCAL)
+    row.group(keeper("MASTER_B", "MASTER", "CLK_DELAYED", "CK_B", "MKP", "MKN"), TIMER_LOCAL)
+    row.group(pass_gate("MASTER_B", "SLAVE", "CLK_DELAYED", "CK_B"), TIMER_LOCAL)
+    row.group(nor2("SLAVE", "CLEAR", "WLEN", "SLAVE_MID"), TIMER_LOCAL)
+    row.group(keeper("WLEN", "SLAVE", "CK_B", "CLK_DELAYED", "SKP", "SKN"), TIMER_LOCAL)
+    row.group(inverter("CLEAR_B", "CLEAR"))
+    row.group(nor2("REPLICA_DONE", "RESET_ASYNC", "CLEAR_B", "CLEAR_MID"), TIMER_LOCAL)
+
+    # replica, from its trip stage back to the dummy word-line driver
+    row.group(inverter("RBL_REP", "REPLICA_DONE", "0.5u", "0.45u", "0.4u"))
+    row.site(p=device("0.6u", "0.13u", ["VDD", "RBL_REP"], "WLEN"))
+    for index in range(4):
+        row.read_port("DUMMY_WL", "RBL_REP")
+    row.group(mirrored(wl_driver("DUMMY_EN", "DUMMY_WL")), TIMER_LOCAL)
+    row.group(mirrored(inverter("DUMMY_EN_B", "DUMMY_EN", "1u", "1.5u")))
+    row.group(mirrored(nand2("WLEN", "VDD", "DUMMY_EN_B", "DUMMY_MID")), TIMER_LOCAL)
 
     # enables, sense and precharge
     row.group(nand2("WLEN", "RD", "READ_B", "READ_MID"), TIMER_LOCAL)
@@ -334,42 +368,79 @@ def timer(layout):
     row.group(inverter("PRECHARGE", "PRECHARGE_MID"))
     row.group(inverter("PRECHARGE_MID", "PCH_B", "1u", "1.5u"))
 
-    # pulse flip-flop
-    row.group(pass_gate("ACCESS", "MASTER", "CK_B", "CLK_DELAYED"), TIMER_LOCAL)
-    row.group(nand2("MASTER", "CLEAR_B", "MASTER_B", "MASTER_MID"), TIMER_LOCAL)
-    row.group(keeper("MASTER_B", "MASTER", "CLK_DELAYED", "CK_B", "MKP", "MKN"), TIMER_LOCAL)
-    row.group(pass_gate("MASTER_B", "SLAVE", "CLK_DELAYED", "CK_B"), TIMER_LOCAL)
-    row.group(nor2("SLAVE", "CLEAR", "WLEN", "SLAVE_MID"), TIMER_LOCAL)
-    row.group(keeper("WLEN", "SLAVE", "CK_B", "CLK_DELAYED", "SKP", "SKN"), TIMER_LOCAL)
-
-    # clear
-    row.group(inverter("RST_N", "RESET_ASYNC"))
-    row.group(inverter("CLEAR_B", "CLEAR"))
-    row.group(nor2("REPLICA_DONE", "RESET_ASYNC", "CLEAR_B", "CLEAR_MID"), TIMER_LOCAL)
-
-    # replica, from its trip stage back to the dummy word line
-    row.group(inverter("RBL_REP", "REPLICA_DONE", "0.5u", "0.45u", "0.4u"))
-    row.site(p=device("0.6u", "0.13u", ["VDD", "RBL_REP"], "WLEN"))
-    for index in range(4):
-        row.read_port("DUMMY_WL", "RBL_REP")
-    row.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
-    row.group(mirrored(wl_driver("DUMMY_EN", "DUMMY_WL")), TIMER_LOCAL)
-    # The other 15 enable inputs on the read enable, as fingers of one pair.
+    # dummy loads: the other 15 enable inputs on the read enable as fingers of one pair, and the
+    # other 12 read-access gates of a word line
     row.site(device("13.5u", "0.13u", ["VSS"] * 16, "DUMMY_EN", fingers=15),
              device("9u", "0.13u", ["VDD"] * 16, "DUMMY_EN", fingers=15))
-    row.group(inverter("DUMMY_EN_B", "DUMMY_EN", "1u", "1.5u"))
-    row.group(nand2("WLEN", "VDD", "DUMMY_EN_B", "DUMMY_MID"), TIMER_LOCAL)
+    row.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
 
-    # The dummy read word line is as long as a row of 16 columns, on a track of its own on top.
-    row.quiet, row.on_top = ("RBL_REP", "DUMMY_EN"), ("DUMMY_WL",)
+    # The dummy read word line runs on Metal3 along the gate contacts for the width of 16 columns and
+    # back over the NMOS, since the row's wiring is sparser than a bit cell's.
+    row.quiet = ("RBL_REP", "DUMMY_EN")
+    row.low = {"DUMMY_WL": N_CONTACT}
+    row.returns = {"DUMMY_WL": 1100}
     row.reach = {"DUMMY_WL": 16 * 4550}
     row.finish(TIMER_PORTS, TIMER_LOCAL)
     return cell
 
 
+# REPLICA LOAD
+CAP_PITCH, DRAIN_PITCH = 3000, 1020
+LOAD_TOP = 7000  # second VSS rail, over the drains
+LOAD_WIRE = 4000
+
+
+def replica_load(layout):
+    cell = layout.create_cell("replica_load")
+    draw = Drawing(layout, cell)
+    bus = 5200
+    drain_top = LOAD_TOP - 600
+
+    # MOS capacitors on the lower rail, gate on RBL_REP
+    for index in range(2):
+        x = index * CAP_PITCH
+        draw.device("nmos", "4u", "2u", x, N_BOTTOM)
+        for terminal in (150, 2530):
+            draw.box("metal1", x + terminal - 80, VSS_Y, x + terminal + 80, N_BOTTOM + 4000)
+        draw.box("poly", x + 340, N_BOTTOM + 4000, x + 2340, N_BOTTOM + 4500)
+        draw.box("metal1", x + 420, N_BOTTOM + 4170, x + 2260, N_BOTTOM + 4430)
+        for contact in range(x + 500, x + 2200, 400):
+            draw.box("cont", contact, N_BOTTOM + 4220, contact + 160, N_BOTTOM + 4380)
+        draw.via1(x + 1340, N_BOTTOM + 4300)
+        draw.box("metal2", x + 1240, N_BOTTOM + 4155, x + 1440, bus + 100)
+
+    # off read-access drains hanging from the upper rail, gate and source on VSS
+    for index in range(4):
+        x = 500 + index * DRAIN_PITCH
+        draw.device("nmos", "0.3u", "0.13u", x, drain_top - 300)
+        draw.box("metal1", x + 70, drain_top - 930, x + 230, LOAD_TOP)
+        draw.box("poly", x + 340, drain_top - 800, x + 470, drain_top - 430)
+        draw.poly_contact(x + 405, drain_top - 800)
+        draw.box("metal1", x + 70, drain_top - 930, x + 485, drain_top - 670)
+        draw.box("metal1", x + 580, drain_top - 300, x + 740, LOAD_TOP - RAIL - 180)  # stretched to the minimum Metal1 area
+        draw.via1(x + 660, drain_top - 150)
+        draw.box("metal2", x + 560, bus - 100, x + 760, drain_top - 5)
+    right = 2 * CAP_PITCH - 320
+
+    # WIRE
+    # The rest of the RBL_REP wire runs down the VSS spine, since the timer's own RBL_REP wiring
+    # carries part of the 16 rows' worth.
+    draw.box("metal2", -320, bus - 100, CAP_PITCH + 1440, bus + 100)
+    draw.box("metal2", -320, bus - LOAD_WIRE, -120, bus + 100)
+
+    # SUPPLY
+    for y in (VSS_Y, LOAD_TOP):
+        draw.box("metal1", -400, y - RAIL, right, y + RAIL)
+        draw.tie(-200, right - 100, y)
+    draw.box("metal1", -400, VSS_Y, -150, LOAD_TOP)
+    draw.label("metal2", "RBL_REP", 1340, bus)
+    draw.label("metal1", "VSS", -100, VSS_Y)
+    return cell
+
+
 def main(name, path):
     layout = new_layout()
-    cell = {"timer": timer}[name](layout)
+    cell = {"timer": timer, "replica_load": replica_load}[name](layout)
     write(layout, cell, path)
 
 
