@@ -2,6 +2,7 @@ import sys
 
 import klayout.db as db
 
+from column import CELL_HEIGHT, ROWS
 from draw import LAYERS, Drawing, new_layout, write
 
 # Coordinates are in nm. Every block here is one row of devices, NMOS along the VSS rail at y=0 and
@@ -12,11 +13,11 @@ RAIL = 150
 N_BOTTOM = 600
 P_TOP = 4500
 N_CONTACT, P_CONTACT = 2150, 2650  # gate contacts of the NMOS and of the PMOS, or of both when joined
-TRACK_BOTTOM, TRACK_PITCH = 4800, 630
+TRACK_BOTTOM, TRACK_PITCH = 2600, 630
 METAL2_PITCH = 510
 SITE_MARGIN = 360  # from the last Metal2 column of a site to the first terminal of the next
 RAILS = ("VDD", "VSS")
-RETURN_HALF = 700  # half width of the dummy word line where it runs back over the NMOS
+WORD_LINE_HALF = 800  # of the dummy read word line
 
 
 
@@ -100,7 +101,7 @@ class Row:
         self.columns = []  # Metal2 risers: x, bottom, net
         self.lane_terminals = {"n": [], "p": []}  # x, net, in order
         self.shapes = {}
-        self.quiet, self.on_top, self.reach, self.low, self.returns = (), (), {}, {}, {}
+        self.quiet, self.on_top, self.reach, self.low, self.half_widths, self.clear_of = (), (), {}, {}, {}, {}
 
     def shape(self, spec, kind):
         key = (kind, spec["w"], spec["l"], spec["fingers"])
@@ -287,10 +288,15 @@ class Row:
         for net, y in self.tracks.items():
             low, high = spans[net]
             self.box("metal3", low - 145, y - 100, high + 145, y + 100)
-            if net in self.returns:
-                back = self.returns[net]
-                self.box("metal3", low - 145, back - RETURN_HALF, high + 145, back + RETURN_HALF)
-                self.box("metal3", low - 145, min(y, back) - 100, low + 145, max(y, back) + 100)
+            if net in self.half_widths:
+                # widened except over the risers of the nets it must stay clear of
+                half = self.half_widths[net]
+                keep_clear = sorted(x for x, _, name in self.columns if name in self.clear_of.get(net, ()))
+                start = low - 145
+                for x in keep_clear + [high + 145 + 800]:
+                    if x - 800 > start:
+                        self.box("metal3", start, y - half, min(x - 800, high + 145), y + half)
+                    start = max(start, x + 800)
 
     def finish(self, ports, local):
         self.bridges(local)
@@ -350,6 +356,9 @@ def timer(layout):
     for index in range(4):
         row.read_port("DUMMY_WL", "RBL_REP")
     row.group(mirrored(wl_driver("DUMMY_EN", "DUMMY_WL")), TIMER_LOCAL)
+    # the other 15 enable inputs on the read enable, as fingers of one pair
+    row.site(device("13.5u", "0.13u", ["VSS"] * 16, "DUMMY_EN", fingers=15),
+             device("9u", "0.13u", ["VDD"] * 16, "DUMMY_EN", fingers=15))
     row.group(mirrored(inverter("DUMMY_EN_B", "DUMMY_EN", "1u", "1.5u")))
     row.group(mirrored(nand2("WLEN", "VDD", "DUMMY_EN_B", "DUMMY_MID")), TIMER_LOCAL)
 
@@ -368,32 +377,30 @@ def timer(layout):
     row.group(inverter("PRECHARGE", "PRECHARGE_MID"))
     row.group(inverter("PRECHARGE_MID", "PCH_B", "1u", "1.5u"))
 
-    # dummy loads: the other 15 enable inputs on the read enable as fingers of one pair, and the
-    # other 12 read-access gates of a word line
-    row.site(device("13.5u", "0.13u", ["VSS"] * 16, "DUMMY_EN", fingers=15),
-             device("9u", "0.13u", ["VDD"] * 16, "DUMMY_EN", fingers=15))
+    # the other 12 read-access gates on the dummy word line
     row.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
 
-    # The dummy read word line runs on Metal3 along the gate contacts for the width of 16 columns and
-    # back over the NMOS, since the row's wiring is sparser than a bit cell's.
+    # The dummy read word line runs on Metal3 over the NMOS for the width of 16 columns. It is wider
+    # than a word line, since the row's wiring is sparser than a bit cell's.
     row.quiet = ("RBL_REP", "DUMMY_EN")
-    row.low = {"DUMMY_WL": N_CONTACT}
-    row.returns = {"DUMMY_WL": 1100}
-    row.reach = {"DUMMY_WL": 16 * 4550}
+    row.low = {"DUMMY_WL": 1100}
+    row.half_widths = {"DUMMY_WL": WORD_LINE_HALF}
+    row.clear_of = {"DUMMY_WL": ("RBL_REP",)}
+    row.reach = {"DUMMY_WL": 16 * 4550, "DUMMY_EN": 29000}
+
     row.finish(TIMER_PORTS, TIMER_LOCAL)
     return cell
 
 
 # REPLICA LOAD
 CAP_PITCH, DRAIN_PITCH = 3000, 1020
-LOAD_TOP = 7000  # second VSS rail, over the drains
-LOAD_WIRE = 4000
+LOAD_TOP = 6800  # second VSS rail, over the drains
 
 
 def replica_load(layout):
     cell = layout.create_cell("replica_load")
     draw = Drawing(layout, cell)
-    bus = 5200
+    bus = N_BOTTOM + 4270
     drain_top = LOAD_TOP - 600
 
     # MOS capacitors on the lower rail, gate on RBL_REP
@@ -402,31 +409,25 @@ def replica_load(layout):
         draw.device("nmos", "4u", "2u", x, N_BOTTOM)
         for terminal in (150, 2530):
             draw.box("metal1", x + terminal - 80, VSS_Y, x + terminal + 80, N_BOTTOM + 4000)
-        draw.box("poly", x + 340, N_BOTTOM + 4000, x + 2340, N_BOTTOM + 4500)
-        draw.box("metal1", x + 420, N_BOTTOM + 4170, x + 2260, N_BOTTOM + 4430)
-        for contact in range(x + 500, x + 2200, 400):
-            draw.box("cont", contact, N_BOTTOM + 4220, contact + 160, N_BOTTOM + 4380)
-        draw.via1(x + 1340, N_BOTTOM + 4300)
-        draw.box("metal2", x + 1240, N_BOTTOM + 4155, x + 1440, bus + 100)
+        draw.box("poly", x + 340, N_BOTTOM + 4000, x + 2340, N_BOTTOM + 4420)
+        draw.box("cont", x + 1260, bus - 80, x + 1420, bus + 80)
+        draw.via1(x + 1340, bus, metal1=(300, 300))
 
     # off read-access drains hanging from the upper rail, gate and source on VSS
     for index in range(4):
         x = 500 + index * DRAIN_PITCH
         draw.device("nmos", "0.3u", "0.13u", x, drain_top - 300)
-        draw.box("metal1", x + 70, drain_top - 930, x + 230, LOAD_TOP)
-        draw.box("poly", x + 340, drain_top - 800, x + 470, drain_top - 430)
-        draw.poly_contact(x + 405, drain_top - 800)
-        draw.box("metal1", x + 70, drain_top - 930, x + 485, drain_top - 670)
+        draw.box("metal1", x + 70, drain_top - 970, x + 230, LOAD_TOP)
+        draw.box("poly", x + 340, drain_top - 840, x + 470, drain_top - 430)
+        draw.poly_contact(x + 405, drain_top - 840)
+        draw.box("metal1", x + 70, drain_top - 970, x + 485, drain_top - 710)
         draw.box("metal1", x + 580, drain_top - 300, x + 740, LOAD_TOP - RAIL - 180)  # stretched to the minimum Metal1 area
         draw.via1(x + 660, drain_top - 150)
         draw.box("metal2", x + 560, bus - 100, x + 760, drain_top - 5)
     right = 2 * CAP_PITCH - 320
 
     # WIRE
-    # The rest of the RBL_REP wire runs down the VSS spine, since the timer's own RBL_REP wiring
-    # carries part of the 16 rows' worth.
-    draw.box("metal2", -320, bus - 100, CAP_PITCH + 1440, bus + 100)
-    draw.box("metal2", -320, bus - LOAD_WIRE, -120, bus + 100)
+    draw.box("metal2", 1240, bus - 100, CAP_PITCH + 1440, bus + 100)
 
     # SUPPLY
     for y in (VSS_Y, LOAD_TOP):
@@ -434,7 +435,7 @@ def replica_load(layout):
         draw.tie(-200, right - 100, y)
     draw.box("metal1", -400, VSS_Y, -150, LOAD_TOP)
     draw.label("metal2", "RBL_REP", 1340, bus)
-    draw.label("metal1", "VSS", -100, VSS_Y)
+    draw.label("metal1", "VSS", -275, LOAD_TOP // 2, half=80)
     return cell
 
 
