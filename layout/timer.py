@@ -17,7 +17,11 @@ TRACK_BOTTOM, TRACK_PITCH = 2600, 630
 METAL2_PITCH = 510
 SITE_MARGIN = 360  # from the last Metal2 column of a site to the first terminal of the next
 RAILS = ("VDD", "VSS")
-WORD_LINE_HALF = 800  # of the dummy read word line
+EXTRA_LAYERS = {"via3": (49, 0), "metal4": (50, 0)}
+LOWER_OFFSET = 7000  # x of the lower row, which hangs mirrored from the shared VSS rail
+WORD_LINE_HALF = 790  # of the dummy read word line
+KEEP_CLEAR = 1300  # of the widened dummy word line, either side of an RBL_REP riser
+DUMMY_EN_REACH = 30500  # of the dummy enable track, so that its wire carries what the 34 fF estimate left for wire
 
 
 
@@ -102,6 +106,8 @@ class Row:
         self.lane_terminals = {"n": [], "p": []}  # x, net, in order
         self.shapes = {}
         self.quiet, self.on_top, self.reach, self.low, self.half_widths, self.clear_of = (), (), {}, {}, {}, {}
+        self.joins = {}
+        self.substrate_tie = True
 
     def shape(self, spec, kind):
         key = (kind, spec["w"], spec["l"], spec["fingers"])
@@ -231,11 +237,14 @@ class Row:
                 continue
             span = spans.setdefault(net, [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
-        for net in ports:
-            if net in spans and spans[net][1] - spans[net][0] < 1000:
+        for net in spans:
+            if spans[net][1] - spans[net][0] < 1000:  # the minimum Metal3 area, and room for a label
                 spans[net][1] = spans[net][0] + 1000
+        for net, x in self.joins.items():
+            spans[net][0], spans[net][1] = min(spans[net][0], x - 145), max(spans[net][1], x + 145)
         for net, length in self.reach.items():
             spans[net][0] = min(spans[net][0], spans[net][1] - length)
+        self.spans = spans
 
         # Quiet nets go first, each with its neighbouring tracks kept clear over its span, and the
         # nets that go on top are placed last.
@@ -293,32 +302,42 @@ class Row:
                 half = self.half_widths[net]
                 keep_clear = sorted(x for x, _, name in self.columns if name in self.clear_of.get(net, ()))
                 start = low - 145
-                for x in keep_clear + [high + 145 + 800]:
-                    if x - 800 > start:
-                        self.box("metal3", start, y - half, min(x - 800, high + 145), y + half)
-                    start = max(start, x + 800)
+                for x in keep_clear + [high + 145 + KEEP_CLEAR]:
+                    if x - KEEP_CLEAR > start:
+                        self.box("metal3", start, y - half, min(x - KEEP_CLEAR, high + 145), y + half)
+                    start = max(start, x + KEEP_CLEAR)
 
     def finish(self, ports, local):
         self.bridges(local)
         self.wire([port for port in ports if port not in RAILS])
+        for net, x in self.joins.items():
+            via3(self.draw, x, self.tracks[net])
         left, right = -300, self.x
         self.box("metal1", left, VSS_Y - RAIL, right, VSS_Y + RAIL)
         self.box("metal1", left, VDD_Y - RAIL, right, VDD_Y + RAIL)
-        self.draw.tie(left + 100, right - 100, VSS_Y)
+        if self.substrate_tie:
+            self.draw.tie(left + 100, right - 100, VSS_Y)
         self.draw.tie(left + 100, right - 100, VDD_Y, substrate=False)
         self.box("nwell", left - 200, P_TOP - 1810, right + 200, VDD_Y + 450)
         self.box("psd", left, P_TOP - 1800, right, P_TOP + 300)
-        for net in ports:
-            if net == "VDD":
-                self.draw.label("metal1", net, left + 200, VDD_Y)
-            elif net == "VSS":
-                self.draw.label("metal1", net, left + 200, VSS_Y)
-            else:
-                x = self.spans_left(net)
-                self.draw.label("metal3", net, x, self.tracks[net])
 
-    def spans_left(self, net):
-        return min(x for x, _, name in self.columns if name == net)
+    def nets(self):
+        return {net for _, _, net in self.columns if net != "VDD@rail"}
+
+    def span(self, net):
+        xs = [x for x, _, name in self.columns if name == net]
+        return min(xs), max(xs)
+
+
+def via3(draw, x, y):
+    """Metal3 to Metal4, drawn as the kit's via2 is."""
+    for layer, size in (("via3", (95, 95)), ("metal3", (145, 100)), ("metal4", (100, 145))):
+        index = draw.layout.layer(*EXTRA_LAYERS.get(layer, LAYERS.get(layer)))
+        draw.cell.shapes(index).insert(db.Box(x - size[0], y - size[1], x + size[0], y + size[1]))
+
+
+def metal4(draw, x, bottom, top):
+    draw.cell.shapes(draw.layout.layer(*EXTRA_LAYERS["metal4"])).insert(db.Box(x - 100, bottom, x + 100, top))
 
 
 # TIMER
@@ -329,66 +348,112 @@ TIMER_LOCAL = {"MASTER_MID", "SLAVE_MID", "MKP", "MKN", "SKP", "SKN", "IDLE_MID"
 
 def timer(layout):
     cell = layout.create_cell("timer")
-    row = Row(layout, cell)
+    upper = Row(layout, layout.create_cell("timer_upper"))
+    lower = Row(layout, layout.create_cell("timer_lower"))
 
+    # UPPER ROW
     # start delay
     chain = ["CLK", "D1", "D2", "D3", "D4", "D5", "D6", "D7", "CLK_DELAYED"]
     for a, y in zip(chain, chain[1:]):
-        row.group(inverter(a, y, length="0.7u"))
-    row.group(inverter("CLK_DELAYED", "CK_B"))
-    row.group(nor2("RD", "WR", "IDLE", "IDLE_MID"), TIMER_LOCAL)
-    row.group(inverter("IDLE", "ACCESS"))
-    row.group(inverter("RST_N", "RESET_ASYNC"))
+        upper.group(inverter(a, y, length="0.7u"))
+    upper.group(inverter("CLK_DELAYED", "CK_B"))
+    upper.group(nor2("RD", "WR", "IDLE", "IDLE_MID"), TIMER_LOCAL)
+    upper.group(inverter("IDLE", "ACCESS"))
+    upper.group(inverter("RST_N", "RESET_ASYNC"))
 
     # pulse flip-flop
-    row.group(pass_gate("ACCESS", "MASTER", "CK_B", "CLK_DELAYED"), TIMER_LOCAL)
-    row.group(nand2("MASTER", "CLEAR_B", "MASTER_B", "MASTER_MID"), TIMER_LOCAL)
-    row.group(keeper("MASTER_B", "MASTER", "CLK_DELAYED", "CK_B", "MKP", "MKN"), TIMER_LOCAL)
-    row.group(pass_gate("MASTER_B", "SLAVE", "CLK_DELAYED", "CK_B"), TIMER_LOCAL)
-    row.group(nor2("SLAVE", "CLEAR", "WLEN", "SLAVE_MID"), TIMER_LOCAL)
-    row.group(keeper("WLEN", "SLAVE", "CK_B", "CLK_DELAYED", "SKP", "SKN"), TIMER_LOCAL)
-    row.group(inverter("CLEAR_B", "CLEAR"))
-    row.group(nor2("REPLICA_DONE", "RESET_ASYNC", "CLEAR_B", "CLEAR_MID"), TIMER_LOCAL)
+    upper.group(pass_gate("ACCESS", "MASTER", "CK_B", "CLK_DELAYED"), TIMER_LOCAL)
+    upper.group(nand2("MASTER", "CLEAR_B", "MASTER_B", "MASTER_MID"), TIMER_LOCAL)
+    upper.group(keeper("MASTER_B", "MASTER", "CLK_DELAYED", "CK_B", "MKP", "MKN"), TIMER_LOCAL)
+    upper.group(pass_gate("MASTER_B", "SLAVE", "CLK_DELAYED", "CK_B"), TIMER_LOCAL)
+    upper.group(nor2("SLAVE", "CLEAR", "WLEN", "SLAVE_MID"), TIMER_LOCAL)
+    upper.group(keeper("WLEN", "SLAVE", "CK_B", "CLK_DELAYED", "SKP", "SKN"), TIMER_LOCAL)
+    upper.group(inverter("CLEAR_B", "CLEAR"))
+    upper.group(nor2("REPLICA_DONE", "RESET_ASYNC", "CLEAR_B", "CLEAR_MID"), TIMER_LOCAL)
 
-    # replica, from its trip stage back to the dummy word-line driver
-    row.group(inverter("RBL_REP", "REPLICA_DONE", "0.5u", "0.45u", "0.4u"))
-    row.site(p=device("0.6u", "0.13u", ["VDD", "RBL_REP"], "WLEN"))
+    # replica and the other 12 read-access gates on the dummy word line
+    upper.group(inverter("RBL_REP", "REPLICA_DONE", "0.5u", "0.45u", "0.4u"))
+    upper.site(p=device("0.6u", "0.13u", ["VDD", "RBL_REP"], "WLEN"))
     for index in range(4):
-        row.read_port("DUMMY_WL", "RBL_REP")
-    row.group(mirrored(wl_driver("DUMMY_EN", "DUMMY_WL")), TIMER_LOCAL)
-    # the other 15 enable inputs on the read enable, as fingers of one pair
-    row.site(device("13.5u", "0.13u", ["VSS"] * 16, "DUMMY_EN", fingers=15),
-             device("9u", "0.13u", ["VDD"] * 16, "DUMMY_EN", fingers=15))
-    row.group(mirrored(inverter("DUMMY_EN_B", "DUMMY_EN", "1u", "1.5u")))
-    row.group(mirrored(nand2("WLEN", "VDD", "DUMMY_EN_B", "DUMMY_MID")), TIMER_LOCAL)
+        upper.read_port("DUMMY_WL", "RBL_REP")
+    upper.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
 
-    # enables, sense and precharge
-    row.group(nand2("WLEN", "RD", "READ_B", "READ_MID"), TIMER_LOCAL)
-    row.group(inverter("READ_B", "WEN_R", "1u", "1.5u"))
-    row.group(nand2("WLEN", "WR", "WRITE_B", "WRITE_MID"), TIMER_LOCAL)
-    row.group(inverter("WRITE_B", "WEN_W", "1u", "1.5u"))
-    row.group(nand2("READ_B", "RST_N", "SENSE", "SENSE_MID"), TIMER_LOCAL)
-    row.group(inverter("SENSE", "SENSE_B"))
-    row.group(inverter("SENSE_B", "SAE", "1u", "1.5u"))
+    # LOWER ROW
+    # sense enable, read enable and precharge
+    lower.group(nand2("READ_B", "RST_N", "SENSE", "SENSE_MID"), TIMER_LOCAL)
+    lower.group(inverter("SENSE", "SENSE_B"))
+    lower.group(inverter("SENSE_B", "SAE", "1u", "1.5u"))
+    lower.group(nand2("WLEN", "RD", "READ_B", "READ_MID"), TIMER_LOCAL)
+    lower.group(inverter("READ_B", "WEN_R", "1u", "1.5u"))
     hold = ["READ_B", "H1", "H2", "H3", "READ_LATE_B"]
     for a, y in zip(hold, hold[1:]):
-        row.group(inverter(a, y))
-    row.group(nand2("READ_B", "READ_LATE_B", "PRECHARGE", "PRECHARGE_MID_N"), TIMER_LOCAL)
-    row.group(inverter("PRECHARGE", "PRECHARGE_MID"))
-    row.group(inverter("PRECHARGE_MID", "PCH_B", "1u", "1.5u"))
+        lower.group(inverter(a, y))
+    lower.group(nand2("READ_B", "READ_LATE_B", "PRECHARGE", "PRECHARGE_MID_N"), TIMER_LOCAL)
+    lower.group(inverter("PRECHARGE", "PRECHARGE_MID"))
+    lower.group(inverter("PRECHARGE_MID", "PCH_B", "1u", "1.5u"))
 
-    # the other 12 read-access gates on the dummy word line
-    row.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
+    # write enable
+    lower.group(nand2("WLEN", "WR", "WRITE_B", "WRITE_MID"), TIMER_LOCAL)
+    lower.group(inverter("WRITE_B", "WEN_W", "1u", "1.5u"))
 
-    # The dummy read word line runs on Metal3 over the NMOS for the width of 16 columns. It is wider
-    # than a word line, since the row's wiring is sparser than a bit cell's.
-    row.quiet = ("RBL_REP", "DUMMY_EN")
-    row.low = {"DUMMY_WL": 1100}
-    row.half_widths = {"DUMMY_WL": WORD_LINE_HALF}
-    row.clear_of = {"DUMMY_WL": ("RBL_REP",)}
-    row.reach = {"DUMMY_WL": 16 * 4550, "DUMMY_EN": 29000}
+    # dummy word line, with the other 15 enable inputs on the read enable as fingers of one pair
+    lower.group(nand2("WLEN", "VDD", "DUMMY_EN_B", "DUMMY_MID"), TIMER_LOCAL)
+    lower.group(inverter("DUMMY_EN_B", "DUMMY_EN", "1u", "1.5u"))
+    lower.site(device("13.5u", "0.13u", ["VSS"] * 16, "DUMMY_EN", fingers=15),
+               device("9u", "0.13u", ["VDD"] * 16, "DUMMY_EN", fingers=15))
+    lower.group(wl_driver("DUMMY_EN", "DUMMY_WL"), TIMER_LOCAL)
 
-    row.finish(TIMER_PORTS, TIMER_LOCAL)
+    # The dummy read word line runs on Metal3 over the NMOS of the upper row. It is wider than a
+    # word line, since the row's wiring is sparser than a bit cell's, and it keeps clear of RBL_REP.
+    upper.quiet, lower.quiet = ("RBL_REP",), ("DUMMY_EN",)
+    upper.low = {"DUMMY_WL": 1100}
+    upper.half_widths = {"DUMMY_WL": WORD_LINE_HALF}
+    upper.clear_of = {"DUMMY_WL": ("RBL_REP",)}
+    upper.reach = {"DUMMY_WL": upper.x}
+    lower.reach = {"DUMMY_EN": DUMMY_EN_REACH}
+
+    # JOINS
+    # Nets of both rows meet on Metal4, each at one x inside both spans where they overlap.
+    joins = {}
+    for net in sorted(upper.nets() & lower.nets()):
+        (a0, a1), (b0, b1) = upper.span(net), lower.span(net)
+        b0, b1 = b0 + LOWER_OFFSET, b1 + LOWER_OFFSET
+        low, high = max(a0, b0), min(a1, b1)
+        x = (low + high) // 2 if low <= high else (a1 if a1 < b0 else a0)
+        while any(abs(x - other) < 510 for other in joins.values()):
+            x += 510
+        joins[net] = x
+    upper.joins = dict(joins)
+    lower.joins = {net: x - LOWER_OFFSET for net, x in joins.items()}
+    lower.substrate_tie = False  # the upper row's tie runs under the shared rail
+    upper.x = max(upper.x, lower.x + LOWER_OFFSET)
+    upper.finish(TIMER_PORTS, TIMER_LOCAL)
+    lower.finish(TIMER_PORTS, TIMER_LOCAL)
+
+    draw = Drawing(layout, cell)
+    draw.instance(upper.cell, 0, 0)
+    cell.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans(db.Trans.M0, LOWER_OFFSET, 0)))
+    for net, x in joins.items():
+        metal4(draw, x, -lower.tracks[net] - 145, upper.tracks[net] + 145)
+
+    # VDD of both rows, joined past the left end
+    join_x = -900
+    draw.box("metal1", join_x - 200, VDD_Y - RAIL, 0, VDD_Y + RAIL)
+    draw.box("metal1", join_x - 200, -VDD_Y - RAIL, LOWER_OFFSET, -VDD_Y + RAIL)
+    draw.via1(join_x, VDD_Y)
+    draw.via1(join_x, -VDD_Y)
+    draw.box("metal2", join_x - 100, -VDD_Y - 145, join_x + 100, VDD_Y + 145)
+
+    # PORTS
+    for net in TIMER_PORTS:
+        if net == "VDD":
+            draw.label("metal1", net, join_x, VDD_Y, half=80)
+        elif net == "VSS":
+            draw.label("metal1", net, 0, VSS_Y, half=80)
+        elif net in upper.tracks:
+            draw.label("metal3", net, upper.spans[net][0] + 100, upper.tracks[net])
+        else:
+            draw.label("metal3", net, lower.spans[net][0] + 100 + LOWER_OFFSET, -lower.tracks[net])
     return cell
 
 
