@@ -2,12 +2,11 @@ import sys
 
 import klayout.db as db
 
-from column import CELL_HEIGHT, ROWS
 from draw import LAYERS, Drawing, new_layout, write
 
-# Coordinates are in nm. Every block here is one row of devices, NMOS along the VSS rail at y=0 and
-# PMOS hanging from the VDD rail, with gate contacts between them. Nets leave the row on Metal2 at
-# their own x and run along Metal3 tracks over the PMOS.
+# Coordinates are in nm. A row has its NMOS along the VSS rail at y=0 and its PMOS hanging from the
+# VDD rail, with the gate contacts between them. Every net leaves its devices on Metal2 at an x of
+# its own and runs on a Metal3 track above. The timer's two rows share the VSS rail and meet on Metal4.
 VSS_Y, VDD_Y = 0, 5300
 RAIL = 150
 N_BOTTOM = 600
@@ -22,7 +21,6 @@ LOWER_OFFSET = 7000  # x of the lower row, which hangs mirrored from the shared 
 WORD_LINE_HALF = 790  # of the dummy read word line
 KEEP_CLEAR = 1300  # of the widened dummy word line, either side of an RBL_REP riser
 DUMMY_EN_REACH = 30500  # of the dummy enable track, so that its wire carries what the 34 fF estimate left for wire
-
 
 
 # DEVICES
@@ -92,10 +90,6 @@ def wl_driver(en, wl):
     ]
 
 
-def mirrored(sites):
-    return [{kind: dict(spec, nets=spec["nets"][::-1]) for kind, spec in site.items()} for site in sites[::-1]]
-
-
 # ROW
 class Row:
     def __init__(self, layout, cell):
@@ -105,7 +99,7 @@ class Row:
         self.columns = []  # Metal2 risers: x, bottom, net
         self.lane_terminals = {"n": [], "p": []}  # x, net, in order
         self.shapes = {}
-        self.quiet, self.on_top, self.reach, self.low, self.half_widths, self.clear_of = (), (), {}, {}, {}, {}
+        self.quiet, self.reach, self.low, self.half_widths, self.clear_of = (), {}, {}, {}, {}
         self.joins = {}
         self.substrate_tie = True
 
@@ -123,7 +117,7 @@ class Row:
         self.columns.append((x, y - 145, net))
 
     def site(self, n=None, p=None, local=()):
-        """One column of devices. Returns the x of its last Metal2 column."""
+        """One column of devices, an NMOS, a PMOS or both, with its gate contacts to the right."""
         left = self.x
         activ_right = left
         gates = []
@@ -229,7 +223,7 @@ class Row:
                 pairs = sum(1 for (_, a), (_, b) in zip(terminals, terminals[1:]) if a == b == net)
                 assert count in (0, pairs + 1), f"{net} is not a chain of neighbours in the {kind} lane"
 
-    def wire(self, ports):
+    def wire(self):
         """Risers up to one Metal3 track a net, tracks packed from the left."""
         spans = {}
         for x, bottom, net in self.columns:
@@ -246,8 +240,7 @@ class Row:
             spans[net][0] = min(spans[net][0], spans[net][1] - length)
         self.spans = spans
 
-        # Quiet nets go first, each with its neighbouring tracks kept clear over its span, and the
-        # nets that go on top are placed last.
+        # Quiet nets go first, each with its neighbouring tracks kept clear over its span.
         occupied = {}
         tracks = {}
 
@@ -262,15 +255,13 @@ class Row:
             for step in (-1, 0, 1):
                 occupied.setdefault(index + step, []).append(tuple(spans[net]))
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-            if net in tracks or net in self.on_top or net in self.low:
+            if net in tracks or net in self.low:
                 continue
             index = 0
             while not free(index, low, high):
                 index += 1
             tracks[net] = index
             occupied.setdefault(index, []).append((low, high))
-        for net in self.on_top:
-            tracks[net] = max(tracks.values()) + 1
         self.tracks = {net: TRACK_BOTTOM + index * TRACK_PITCH for net, index in tracks.items()}
         self.tracks.update(self.low)
 
@@ -307,9 +298,9 @@ class Row:
                         self.box("metal3", start, y - half, min(x - KEEP_CLEAR, high + 145), y + half)
                     start = max(start, x + KEEP_CLEAR)
 
-    def finish(self, ports, local):
+    def finish(self, local):
         self.bridges(local)
-        self.wire([port for port in ports if port not in RAILS])
+        self.wire()
         for net, x in self.joins.items():
             via3(self.draw, x, self.tracks[net])
         left, right = -300, self.x
@@ -427,8 +418,8 @@ def timer(layout):
     lower.joins = {net: x - LOWER_OFFSET for net, x in joins.items()}
     lower.substrate_tie = False  # the upper row's tie runs under the shared rail
     upper.x = max(upper.x, lower.x + LOWER_OFFSET)
-    upper.finish(TIMER_PORTS, TIMER_LOCAL)
-    lower.finish(TIMER_PORTS, TIMER_LOCAL)
+    upper.finish(TIMER_LOCAL)
+    lower.finish(TIMER_LOCAL)
 
     draw = Drawing(layout, cell)
     draw.instance(upper.cell, 0, 0)
