@@ -18,9 +18,9 @@ SITE_MARGIN = 360  # from the last Metal2 column of a site to the first terminal
 RAILS = ("VDD", "VSS")
 EXTRA_LAYERS = {"via3": (49, 0), "metal4": (50, 0)}
 LOWER_OFFSET = 7000  # x of the lower row, which hangs mirrored from the shared VSS rail
-WORD_LINE_HALF = 790  # of the dummy read word line
+WORD_LINE_HALF = 805  # of the dummy read word line
 KEEP_CLEAR = 1300  # of the widened dummy word line, either side of an RBL_REP riser
-DUMMY_EN_REACH = 30500  # of the dummy enable track, so that its wire carries what the 34 fF estimate left for wire
+DUMMY_EN_REACH = 30800  # of the dummy enable track, so that its wire carries what the 34 fF estimate left for wire
 
 
 # DEVICES
@@ -343,14 +343,14 @@ def timer(layout):
     lower = Row(layout, layout.create_cell("timer_lower"))
 
     # UPPER ROW
-    # start delay
+    # access and reset inputs, then the start delay next to the flip-flop it clocks
+    upper.group(nor2("RD", "WR", "IDLE", "IDLE_MID"), TIMER_LOCAL)
+    upper.group(inverter("IDLE", "ACCESS"))
+    upper.group(inverter("RST_N", "RESET_ASYNC"))
     chain = ["CLK", "D1", "D2", "D3", "D4", "D5", "D6", "D7", "CLK_DELAYED"]
     for a, y in zip(chain, chain[1:]):
         upper.group(inverter(a, y, length="0.7u"))
     upper.group(inverter("CLK_DELAYED", "CK_B"))
-    upper.group(nor2("RD", "WR", "IDLE", "IDLE_MID"), TIMER_LOCAL)
-    upper.group(inverter("IDLE", "ACCESS"))
-    upper.group(inverter("RST_N", "RESET_ASYNC"))
 
     # pulse flip-flop
     upper.group(pass_gate("ACCESS", "MASTER", "CK_B", "CLK_DELAYED"), TIMER_LOCAL)
@@ -370,20 +370,18 @@ def timer(layout):
     upper.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
 
     # LOWER ROW
-    # sense enable, read enable and precharge
+    # sense enable and precharge, then the enables under the flip-flop
     lower.group(nand2("READ_B", "RST_N", "SENSE", "SENSE_MID"), TIMER_LOCAL)
     lower.group(inverter("SENSE", "SENSE_B"))
     lower.group(inverter("SENSE_B", "SAE", "1u", "1.5u"))
-    lower.group(nand2("WLEN", "RD", "READ_B", "READ_MID"), TIMER_LOCAL)
-    lower.group(inverter("READ_B", "WEN_R", "1u", "1.5u"))
     hold = ["READ_B", "H1", "H2", "H3", "READ_LATE_B"]
     for a, y in zip(hold, hold[1:]):
         lower.group(inverter(a, y))
     lower.group(nand2("READ_B", "READ_LATE_B", "PRECHARGE", "PRECHARGE_MID_N"), TIMER_LOCAL)
     lower.group(inverter("PRECHARGE", "PRECHARGE_MID"))
     lower.group(inverter("PRECHARGE_MID", "PCH_B", "1u", "1.5u"))
-
-    # write enable
+    lower.group(inverter("READ_B", "WEN_R", "1u", "1.5u"))
+    lower.group(nand2("WLEN", "RD", "READ_B", "READ_MID"), TIMER_LOCAL)
     lower.group(nand2("WLEN", "WR", "WRITE_B", "WRITE_MID"), TIMER_LOCAL)
     lower.group(inverter("WRITE_B", "WEN_W", "1u", "1.5u"))
 
@@ -396,7 +394,9 @@ def timer(layout):
 
     # The dummy read word line runs on Metal3 over the NMOS of the upper row. It is wider than a
     # word line, since the row's wiring is sparser than a bit cell's, and it keeps clear of RBL_REP.
-    upper.quiet, lower.quiet = ("RBL_REP",), ("DUMMY_EN",)
+    # CLK_DELAYED has no track beside it, since it and CK_B switch against each other over the
+    # whole flip-flop.
+    upper.quiet, lower.quiet = ("RBL_REP", "CLK_DELAYED"), ("DUMMY_EN",)
     upper.low = {"DUMMY_WL": 1100}
     upper.half_widths = {"DUMMY_WL": WORD_LINE_HALF}
     upper.clear_of = {"DUMMY_WL": ("RBL_REP",)}
