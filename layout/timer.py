@@ -20,7 +20,8 @@ EXTRA_LAYERS = {"via3": (49, 0), "metal4": (50, 0)}
 LOWER_OFFSET = 7000  # x of the lower row, which hangs mirrored from the shared VSS rail
 WORD_LINE_HALF = 805  # of the dummy read word line
 KEEP_CLEAR = 1300  # of the widened dummy word line, either side of an RBL_REP riser
-DUMMY_EN_REACH = 30800  # of the dummy enable track, so that its wire carries what the 34 fF estimate left for wire
+DUMMY_EN_REACH = 32500  # of the dummy enable track, so that its wire carries what the 34 fF estimate left for wire
+DUMMY_GATE_REACH = 28000  # of DUMMY_EN_B, so that it carries as much wire as READ_B
 
 
 # DEVICES
@@ -395,13 +396,14 @@ def timer(layout):
     # The dummy read word line runs on Metal3 over the NMOS of the upper row. It is wider than a
     # word line, since the row's wiring is sparser than a bit cell's, and it keeps clear of RBL_REP.
     # CLK_DELAYED has no track beside it, since it and CK_B switch against each other over the
-    # whole flip-flop.
-    upper.quiet, lower.quiet = ("RBL_REP", "CLK_DELAYED"), ("DUMMY_EN",)
+    # whole flip-flop. READ_B has none either, and DUMMY_EN_B is lengthened to carry the same wire,
+    # so that the dummy enable rises no sooner after WLEN than WEN_R does.
+    upper.quiet, lower.quiet = ("RBL_REP", "CLK_DELAYED"), ("DUMMY_EN", "READ_B")
     upper.low = {"DUMMY_WL": 1100}
     upper.half_widths = {"DUMMY_WL": WORD_LINE_HALF}
     upper.clear_of = {"DUMMY_WL": ("RBL_REP",)}
     upper.reach = {"DUMMY_WL": upper.x}
-    lower.reach = {"DUMMY_EN": DUMMY_EN_REACH}
+    lower.reach = {"DUMMY_EN": DUMMY_EN_REACH, "DUMMY_EN_B": DUMMY_GATE_REACH}
 
     # JOINS
     # Nets of both rows meet on Metal4, each at one x inside both spans where they overlap.
