@@ -97,7 +97,10 @@ check: flow logic gds test
 
 gds:
 	$(PYTHON) layout/column.py build/gds/column.gds
+	$(PYTHON) layout/row_decoder.py build/gds/row_decoder.gds
 	$(PYTHON) layout/write_driver.py build/gds/write_driver.gds
+	$(PYTHON) layout/timer.py build/gds/timer.gds
+	$(PYTHON) layout/timer.py replica_load build/gds/replica_load.gds
 
 layout-png: gds
 	$(PYTHON) scripts/layout_png.py build/gds/column.gds doc/column_layout.png

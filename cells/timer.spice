@@ -25,17 +25,18 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.68
 
 .subckt timer CLK RST_N RD WR RBL_REP WEN_R WEN_W PCH_B SAE VDD VSS
 * START DELAY
-* Eight long-channel stages give about 2 ns at tt 1.2 V and 6 ns at ss 0.75 V 0 C. That covers
-* clock-to-Q of the address, the predecoder and the write driver, with room for two clock-tree
-* buffers ahead of the registers.
-XDELAY1 CLK D1 VDD VSS timer_inverter l=0.7u
-XDELAY2 D1 D2 VDD VSS timer_inverter l=0.7u
-XDELAY3 D2 D3 VDD VSS timer_inverter l=0.7u
-XDELAY4 D3 D4 VDD VSS timer_inverter l=0.7u
-XDELAY5 D4 D5 VDD VSS timer_inverter l=0.7u
-XDELAY6 D5 D6 VDD VSS timer_inverter l=0.7u
-XDELAY7 D6 D7 VDD VSS timer_inverter l=0.7u
-XDELAY8 D7 CLK_DELAYED VDD VSS timer_inverter l=0.7u
+* Eight long-channel stages give about 1.9 ns at tt 1.2 V and 6.3 ns at ss 0.75 V 0 C as drawn.
+* That covers clock-to-Q of the address, the predecoder and the write driver, with room for two
+* clock-tree buffers ahead of the registers. Drawn, each stage carries about 3 fF of wire, which
+* at 0.7 um channels nearly doubled the delay, so the channels are 0.5 um.
+XDELAY1 CLK D1 VDD VSS timer_inverter l=0.5u
+XDELAY2 D1 D2 VDD VSS timer_inverter l=0.5u
+XDELAY3 D2 D3 VDD VSS timer_inverter l=0.5u
+XDELAY4 D3 D4 VDD VSS timer_inverter l=0.5u
+XDELAY5 D4 D5 VDD VSS timer_inverter l=0.5u
+XDELAY6 D5 D6 VDD VSS timer_inverter l=0.5u
+XDELAY7 D6 D7 VDD VSS timer_inverter l=0.5u
+XDELAY8 D7 CLK_DELAYED VDD VSS timer_inverter l=0.5u
 
 * PULSE FLIP-FLOP
 * WLEN is a flip-flop clocked by the delayed clock with RD or WR as data, cleared by the replica
@@ -121,7 +122,7 @@ XREPLICA1 DUMMY_WL RBL_REP VDD VSS read_port
 XREPLICA2 DUMMY_WL RBL_REP VDD VSS read_port
 XREPLICA3 DUMMY_WL RBL_REP VDD VSS read_port
 XREPLICA4 DUMMY_WL RBL_REP VDD VSS read_port
-XREPLICA_PRECHARGE RBL_REP WLEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as the column's precharge
+XREPLICA_PRECHARGE RBL_REP WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ twice the column's, so the replica's 200 fF is restored within the idle part of a 40 ns period at ss 0.75 V
 XREPLICA_TRIP_P REPLICA_DONE RBL_REP VDD VDD sg13_lv_pmos w=0.45u l=0.4u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ the sense buffer's trip stage
 XREPLICA_TRIP_N REPLICA_DONE RBL_REP VSS VSS sg13_lv_nmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the sense buffer's trip stage
 

@@ -350,7 +350,7 @@ def timer(layout):
     upper.group(inverter("RST_N", "RESET_ASYNC"))
     chain = ["CLK", "D1", "D2", "D3", "D4", "D5", "D6", "D7", "CLK_DELAYED"]
     for a, y in zip(chain, chain[1:]):
-        upper.group(inverter(a, y, length="0.7u"))
+        upper.group(inverter(a, y, length="0.5u"))
     upper.group(inverter("CLK_DELAYED", "CK_B"))
 
     # pulse flip-flop
@@ -365,7 +365,7 @@ def timer(layout):
 
     # replica and the other 12 read-access gates on the dummy word line
     upper.group(inverter("RBL_REP", "REPLICA_DONE", "0.5u", "0.45u", "0.4u"))
-    upper.site(p=device("0.6u", "0.13u", ["VDD", "RBL_REP"], "WLEN"))
+    upper.site(p=device("1.2u", "0.13u", ["VDD", "RBL_REP"], "WLEN"))
     for index in range(4):
         upper.read_port("DUMMY_WL", "RBL_REP")
     upper.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
