@@ -103,7 +103,8 @@ gds:
 	$(PYTHON) layout/timer.py replica_load build/gds/replica_load.gds
 
 layout-png: gds
-	$(PYTHON) scripts/layout_png.py build/gds/column.gds doc/column_layout.png
+	$(PYTHON) scripts/layout_png.py $(addprefix build/gds/,column.gds row_decoder.gds write_driver.gds timer.gds replica_load.gds) \
+	  doc/layout.png --width 640
 
 # CROSSINGS
 # Each block's shortest bench at the supply and temperature crossings that the sign-off corners
@@ -141,7 +142,7 @@ build/crossings/replica_capacitance_mos.%.txt: CROSSING_DEFINE := -D load=cells/
 
 # column16_timing also includes the clock path that make logic cuts out of the routed scrambler.
 CROSSING_INPUTS := $(wildcard cells/*.spice benches/*.sp benches/*.spice signoff/*.toml crossings/*.spice crossings/*.sp \
-  crossings/*.toml) layout/column.py build/clock_path.spice
+  crossings/*.toml) $(wildcard layout/*.py) build/clock_path.spice
 
 build/crossings/%.txt: $(CROSSING_INPUTS) | logic gds
 	@mkdir -p build/crossings

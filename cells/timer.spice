@@ -25,18 +25,20 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.68
 
 .subckt timer CLK RST_N RD WR RBL_REP WEN_R WEN_W PCH_B SAE VDD VSS
 * START DELAY
-* Eight long-channel stages give about 1.9 ns at tt 1.2 V and 6.3 ns at ss 0.75 V 0 C as drawn.
+* Eight long-channel stages give about 2.4 ns at tt 1.2 V and 7.6 ns at ss 0.75 V 0 C as drawn.
 * That covers clock-to-Q of the address, the predecoder and the write driver, with room for two
-* clock-tree buffers ahead of the registers. Drawn, each stage carries about 3 fF of wire, which
-* at 0.7 um channels nearly doubled the delay, so the channels are 0.5 um.
-XDELAY1 CLK D1 VDD VSS timer_inverter l=0.5u
-XDELAY2 D1 D2 VDD VSS timer_inverter l=0.5u
-XDELAY3 D2 D3 VDD VSS timer_inverter l=0.5u
-XDELAY4 D3 D4 VDD VSS timer_inverter l=0.5u
-XDELAY5 D4 D5 VDD VSS timer_inverter l=0.5u
-XDELAY6 D5 D6 VDD VSS timer_inverter l=0.5u
-XDELAY7 D6 D7 VDD VSS timer_inverter l=0.5u
-XDELAY8 D7 CLK_DELAYED VDD VSS timer_inverter l=0.5u
+* clock-tree buffers ahead of the registers, and the pulse flip-flop's setup after ACCESS. Drawn,
+* each stage carries about 3 fF of wire, which at 0.7 um channels nearly doubled the delay and
+* put the access time over 5 ns at typical, while at 0.5 um the first access out of reset was
+* lost at ss 0.75 V 0 C, with ACCESS 1.2 ns ahead of the delayed clock.
+XDELAY1 CLK D1 VDD VSS timer_inverter l=0.6u
+XDELAY2 D1 D2 VDD VSS timer_inverter l=0.6u
+XDELAY3 D2 D3 VDD VSS timer_inverter l=0.6u
+XDELAY4 D3 D4 VDD VSS timer_inverter l=0.6u
+XDELAY5 D4 D5 VDD VSS timer_inverter l=0.6u
+XDELAY6 D5 D6 VDD VSS timer_inverter l=0.6u
+XDELAY7 D6 D7 VDD VSS timer_inverter l=0.6u
+XDELAY8 D7 CLK_DELAYED VDD VSS timer_inverter l=0.6u
 
 * PULSE FLIP-FLOP
 * WLEN is a flip-flop clocked by the delayed clock with RD or WR as data, cleared by the replica

@@ -267,9 +267,10 @@ same logic drew 7.6 nA at 27 C in the same bench).
 Area and layout
 ---------------
 
-The read column is drawn with the kit's PCells under the ordinary logic rules and passes DRC and
-LVS (signoff/column.toml, run C). The rest of the macro is not drawn yet, so only the array has
-an area.
+Every analog block is drawn with the kit's PCells under the ordinary logic rules and passes DRC
+and LVS under its own configuration (signoff/column.toml, row_decoder.toml, write_driver.toml,
+timer.toml and replica_load.toml). The macro is not assembled yet, so the areas are those of the
+blocks' bounding boxes, and the wiring between them is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -283,13 +284,23 @@ an area.
      - 4.71 um x 53.14 um = 250.3 um2
    * - array of 16 columns, abutted
      - 75.4 um x 53.14 um, about 4,000 um2
+   * - row decoder: 32 word-line drivers and two predecoders
+     - 17.16 um x 54.64 um = 937.6 um2
+   * - write driver, one a column
+     - 4.73 um x 3.83 um = 18.1 um2
+   * - timer
+     - 65.75 um x 16.20 um = 1,065.2 um2
+   * - replica load
+     - 6.08 um x 7.16 um = 43.5 um2
+   * - drawn blocks of one macro (16 columns, 16 write drivers, decoder, timer, replica load)
+     - 6,341 um2
    * - routed scrambler, cells placed at 40% of the core
      - 3,112 um2 of cells in a core of 4,834 um2 (``make flow``)
 
-.. figure:: column_layout.png
+.. figure:: layout.png
 
-   The drawn column (``make layout-png``): 16 bit cells mirrored in pairs about shared supply
-   rails, with the precharge and the sense buffer at the foot.
+   The drawn blocks side by side (``make layout-png``): the column, the row decoder, the write
+   driver, the timer and the replica load.
 
 Mismatch and crossing records
 -----------------------------

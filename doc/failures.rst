@@ -654,3 +654,79 @@ and the 0.6 V read were not run. Every finished run read back with zero errors.
 
 Even at trtol 10 every run took more than the 20 minutes of one core that a macro run may take
 (1,223 to 1,336 s), so no setting that we tried within the 1% bound meets that budget.
+
+Row decoder's enables heavier than estimated
+--------------------------------------------
+
+*Failed:* the first drawing of the row decoder put 36.8 fF of wire on WEN_R, against the 7.2 fF
+that the macro's schematic had added for 16 rows of Metal3 track.
+
+*Cause:* the enable tracks ran 210 nm from a predecoded track for the whole 45 um of the strip,
+and in every row the far driver's WWL passed 215 nm from the near driver's EN input.
+
+*Fix:* the read driver moved to the far side of the tracks, the enable tracks were spaced 1.2 um
+off, the predecoded tracks set at a 630 nm pitch and their crossings to the drivers moved to Metal4.
+WEN_R and WEN_W now carry 20.0 and 20.1 fF. About 8 fF of that is the track, close to the old
+estimate, and the other 12 fF is coupling inside each driver between its EN input, its PB input
+and its NAND output, which only a new driver drawing would remove. The timer's dummy enable
+carries 8 fF of wire, so the accessed RWL now rises 0.57 ns after the dummy word line at slow_cold
+against 0.52 ns with neither wire drawn (column16_timing, by hand). We left the timer as it is.
+
+Drawn timer twice as slow as its schematic
+------------------------------------------
+
+*Failed:* on the extracted timer, CLK to WEN_R took 3.65 ns at typical and 15.30 ns at slow_cold
+against 2.37 and 8.41 ns on the schematic. With the drawn row decoder and write driver,
+column64_access at typical read in 5.16 ns, over the 5 ns limit, and column16_timing at slow_cold
+left the replica bitline 34.5 mV low before the next clock edge, over its 10 mV.
+
+*Cause:* the schematic carried no wire on the timer's own nets. As drawn, each net of the
+start delay carries about 3 fF, which at 0.7 um channels and minimum width nearly doubles a stage's
+load, and WLEN, CK_B and CLK_DELAYED carry 12.3, 9.2 and 7.3 fF. The read pulse grew from 9.5 to
+12.3 ns at slow_cold, and it ended so late that the replica's 0.6 um precharge could not restore
+its 200 fF within the rest of the 40 ns period.
+
+*Fix:* the start delay's channels are 0.6 um, which gives 2.35 ns at typical and 7.64 ns at
+slow_cold from CLK to the delayed clock, and the replica precharge is 1.2 um. Nominal
+column16_timing then gives a start slack of 1.54, 2.50 and 2.31 ns at typical, slow_cold and
+sf_cold (1.37, 1.52 and 1.73 ns in run P on the schematic periphery), the replica droop is below
+0.05 mV, and column64_access reads in 4.63 ns at typical. The read pulse stays longer than the
+schematic's, so the read window's log mean rose from 0.63 to 0.93 at slow_cold.
+
+We tried 0.5 um channels first (1.88 and 6.32 ns, 4.14 ns access). At slow_cold the first read
+out of reset then opened no word line: ACCESS rose 1.18 ns before the delayed clock, less than
+the drawn pulse flip-flop needs to capture it, and only the first access raises ACCESS from low,
+since the later ones follow each other. start_slack_ns compares ACCESS with the delayed clock and
+leaves the flip-flop's setup out, so it read 1.18 ns while the access was lost, and the rows
+failed only because the measures of that access found nothing.
+
+Drawing the timer
+-----------------
+
+*Failed:* the first drawing of the timer, one row of devices 113 um long, gave a read pulse of
+13.9 ns at slow_cold, where SAE fell 0.5 ns after the next clock edge. Its replica bitline
+carried 5.9 fF in the timer and 4.9 fF in the replica load against 8 fF, its dummy word line, a
+200 nm Metal3 line 16 column pitches long, only 10 fF against 16.5 fF, and its dummy enable ran
+1.26 ns ahead of WEN_R at slow_cold against 0.46 ns on the schematic.
+
+*Cause:* long tracks side by side (CLK_DELAYED 29.7 fF, WLEN 31.2 fF, 8.5 fF between WLEN and WR),
+the dummy word line 2.8 fF from RBL_REP, a row of devices with less wiring than a bit cell
+around its word line, and 9.2 fF of wire on READ_B against 2.8 fF on DUMMY_EN_B.
+
+*Fix:* the pulse flip-flop sits beside the start delay with the enables under it, the timer is
+folded into two rows on a shared VSS rail at a 630 nm track pitch, CLK_DELAYED and READ_B have no
+neighbouring track, DUMMY_EN_B is lengthened to READ_B's 6.9 fF, and the dummy word line is a
+1.6 um wide Metal3 line over the dummy gates, kept 1.3 um from RBL_REP. The replica bitline now
+carries 8.12 fF (4.09 fF in the timer, 4.03 fF in the replica load), the dummy word line 16.51 fF
+and the dummy enable 7.99 fF of wire.
+
+Write driver's data input
+-------------------------
+
+*Failed:* in the first drawing of the write driver WD carried 0.70 fF of wiring, 0.24 fF of it to
+wd_n, which put WD above the 1.5 fF that its input devices' comment counts.
+
+*Cause:* WD's contact lay below the gate track, so its Metal2 ran 2.35 um and crossed wd_n.
+
+*Fix:* the contact sits above the input pull-up, so WD crosses no other signal. WD now carries
+0.58 fF of wiring, 1.78 fF in all by charge.

@@ -350,7 +350,7 @@ def timer(layout):
     upper.group(inverter("RST_N", "RESET_ASYNC"))
     chain = ["CLK", "D1", "D2", "D3", "D4", "D5", "D6", "D7", "CLK_DELAYED"]
     for a, y in zip(chain, chain[1:]):
-        upper.group(inverter(a, y, length="0.5u"))
+        upper.group(inverter(a, y, length="0.6u"))
     upper.group(inverter("CLK_DELAYED", "CK_B"))
 
     # pulse flip-flop

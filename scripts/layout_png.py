@@ -44,6 +44,8 @@ def main():
         view = lay.LayoutView()
         view.load_layout(path)
         view.load_layer_props(PROPERTIES)
+        view.set_config("text-visible", "false")
+        view.set_config("cell-box-visible", "false")
         view.max_hier()
         box = view.active_cellview().cell.dbbox()
         height = round(args.width * box.height() / box.width())

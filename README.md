@@ -33,19 +33,20 @@ counter, a sign-extended word) no longer fills a column with one value.
 | read_port | cells/read_port.spice | two stacked NMOS from RBL to ground | extracted in the column, schematic for the 48 extra rows of the 64-row benches |
 | sense_buffer | cells/sense_buffer.spice | trip inverter (0.35 to 0.46 of VDD), latch transparent while SAE is high | extracted, in the column |
 | column | cells/column.spice, layout/column.py | 16 bit cells, RBL precharge and sense buffer; RBL is a port | drawn and extracted (capacitance) |
-| wl_driver | cells/wl_driver.spice | NAND3 and inverter driving one word line | schematic |
-| row_decoder | cells/row_decoder.spice | two 2-to-4 predecoders and 32 wl_driver | schematic |
-| write_driver | cells/write_driver.spice | static drivers of WBL and WBLB | schematic |
-| timer | cells/timer.spice | start delay, pulse flip-flop, dummy word line, replica, enables | schematic |
-| replica_load | cells/replica_load.spice | the replica bitline's load for 16 rows | schematic |
+| wl_driver | cells/wl_driver.spice | NAND3 and inverter driving one word line | extracted, in the row decoder and the timer |
+| row_decoder | cells/row_decoder.spice, layout/row_decoder.py | two 2-to-4 predecoders and 32 wl_driver | drawn and extracted (capacitance) |
+| write_driver | cells/write_driver.spice, layout/write_driver.py | static drivers of WBL and WBLB | drawn and extracted (capacitance) |
+| timer | cells/timer.spice, layout/timer.py | start delay, pulse flip-flop, dummy word line, replica, enables | drawn and extracted (capacitance) |
+| replica_load | cells/replica_load.spice, layout/timer.py | the replica bitline's load for 16 rows | drawn and extracted (capacitance) |
 | scrambler | rtl/scrambler.sv, flow/ | registers, flip bit, write and read XORs; placed and routed in kit cells by the stock OpenROAD flow | routed netlist of kit cells with clock tree, and each net's extracted capacitance |
-| sram16x16 | cells/sram16x16.spice | top level | schematic around the extracted columns |
+| sram16x16 | cells/sram16x16.spice | top level | schematic around the extracted blocks |
 
-The schematics carry junction areas. Wire loads that the schematic blocks drive in the macro
-(word lines, SAE, PCH_B, the write and read enables, the replica's dummy word line and bitline,
-and the read bitline of the 48 schematic rows in the 64-row benches) are kit capacitors whose
-values come from the drawn column, either its extracted figures per row and per cell or its pitch
-at a Metal3 capacitance per micron. Each says where its value comes from.
+Every analog block of the macro is drawn, and signoff/sram16x16.toml simulates each from its
+extracted layout. The schematics carry junction areas for LVS and for the benches that run them
+alone. The wire loads that remain estimates are those of the column benches, which lump fifteen
+columns and 48 rows into devices (word lines, SAE and PCH_B across the other columns, the read
+bitline of the 48 schematic rows), and each says where its value comes from. The wiring between
+the blocks is not drawn yet, since the macro is not assembled.
 
 ## Results
 
@@ -189,25 +190,43 @@ window.
 
 ## Layout
 
-The read column is drawn by layout/column.py, a script on KLayout's Python API that places the
-kit's sg13_lv_nmos and sg13_lv_pmos PCells and wires them under the ordinary logic rules. The 16 bit
-cells are mirrored in pairs about shared supply rails, with the RBL precharge and the sense buffer
-at the foot of the column. `make gds` builds build/gds/column.gds from the script, and
-`make layout-png` draws doc/column_layout.png with scripts/layout_png.py.
+Every analog block is drawn by a short script on KLayout's Python API (layout/column.py,
+row_decoder.py, write_driver.py and timer.py), which places the kit's sg13_lv_nmos and
+sg13_lv_pmos PCells and wires them under the ordinary logic rules. The scripts share their
+primitives (boxes, devices, contacts, vias, ties and labels) in layout/draw.py. The 16 bit cells of
+a column are mirrored in pairs about shared supply rails, with the RBL precharge and the sense
+buffer at its foot. The row decoder is a strip at the column's row pitch that abuts the array's
+left edge, the write driver sits on top of each column in its pitch, and the timer and the
+replica load lie below. `make gds` builds the five GDS files in build/gds/, and `make layout-png`
+draws doc/layout.png with scripts/layout_png.py. The note "Drawn periphery" in doc/ gives each
+block's drawing, its rows and the comparison of its extracted loads with the schematic's
+estimates.
+
+| Block | Size (bounding box) | Area |
+|---|---|---|
+| column, 16 cells with precharge and sense buffer | 4.71 um x 53.14 um | 250.3 um2 |
+| row_decoder, 32 word-line drivers and two predecoders | 17.16 um x 54.64 um | 937.6 um2 |
+| write_driver | 4.73 um x 3.83 um | 18.1 um2 |
+| timer | 65.75 um x 16.20 um | 1,065.2 um2 |
+| replica_load | 6.08 um x 7.16 um | 43.5 um2 |
+| one macro's blocks (16 columns, 16 write drivers, decoder, timer, replica load) | | 6,341 um2 |
+
+The sum leaves out the routed scrambler and the wiring between the blocks.
 
 | Figure | Value |
 |---|---|
 | bit cell pitch | 4.55 um x 2.82 um, 12.83 um2 |
-| column, 16 cells with precharge and sense buffer | 4.71 um x 53.14 um bounding box, 250.3 um2 |
 | RBL wire, extracted | 0.50 fF a row (0.51 fF estimated before drawing) |
 | WWL and RWL wire, extracted | 1.40 fF and 1.03 fF a cell (0.64 fF estimated) |
+| WEN_R and WEN_W along the decoder, extracted | 20.0 and 20.1 fF (7.2 fF estimated) |
 
-signoff/column.toml holds the column alone under DRC, LVS and capacitance extraction, with
-the bench benches/column_read.sp at typical, slow_cold and fast_hot. In signoff/sram16x16.toml the
-column has its layout and `parasitics = "c"`, so signoff extracts it and every bench of the macro
-runs on 16 extracted columns with the rest schematic.
+Each block has a configuration of kind analog (signoff/column.toml, row_decoder.toml,
+write_driver.toml, timer.toml and replica_load.toml) with DRC, LVS, capacitance extraction and
+its own rows at typical, slow_cold and fast_hot. In signoff/sram16x16.toml each has its layout and
+`parasitics = "c"`, so signoff extracts it and every bench of the macro runs on extracted
+columns and periphery, with the routed scrambler as before.
 
-![column layout](doc/column_layout.png)
+![layout of the drawn blocks](doc/layout.png)
 
 ## Flow
 
@@ -360,8 +379,8 @@ met yet, with its reason, and every part of the specification not built yet.
 | `make logic` | the routed scrambler as build/scrambler.spice and column16_timing's clock path as build/clock_path.spice, after `make flow` |
 | `make macro` | builds the routed scrambler and the column's GDS and runs macro_checkerboard at typical, at 1.2 V and at 0.6 V |
 | `make logic-bench` | the scrambler around 16 column models in Icarus, into build/logic (about 11 s) |
-| `make gds` | builds build/gds/column.gds from layout/column.py |
-| `make layout-png` | draws doc/column_layout.png from the GDS |
+| `make gds` | builds the GDS of the column, row decoder, write driver, timer and replica load in build/gds/ |
+| `make layout-png` | draws doc/layout.png, the five drawn blocks side by side, from their GDS |
 | `make timing-records` | column16_timing with 300 mismatch samples at slow_cold and sf_cold, into build/timing_records.txt (about 530 core-minutes, not in CI) |
 | `make unscrambled-records` | column64_margin's 30 samples at fast_hot, 0.75 V, 0 C and 85 C with the column unscrambled, into build/records/unscrambled.txt (about 50 core-minutes, not in CI) |
 | `make -j2 crossings` | each block's shortest bench at the supply and temperature crossings, and the replica against a MIM load, into build/crossings/table.txt (about 10 minutes on two cores at the first release, not in CI) |
