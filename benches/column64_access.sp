@@ -137,9 +137,10 @@ XWIRE_ROWS rbl 0 cparasitic c=24.1f
 ITEST rbl 0 pwl(0 0 {test_start} 0 {test_start+20p} {test_current} {test_start+per/20} {test_current} {test_start+per/20+20p} 0)
 
 .save v(clk) v(q) v(so) v(rwl1) v(pch_b) v(rbl)
-* The run ends 30 ns after the last read starts, or one period at 20 ns, so the 64-row read at slow_cold
-* has finished and its precharge has returned.
-.tran {tr} {4*per + min(per, 30n)} 0 {per/200}
+* The run ends 50 ns after the last read starts, or one period at 20 ns, so the 64-row read at
+* slow_cold, whose word line on the drawn timer closes about 33 ns after its edge and whose
+* precharge returns a few ns later, has finished.
+.tran {tr} {4*per + (per < 30n ? per : 50n)} 0 {per/200}
 
 .control
 set num_threads=1

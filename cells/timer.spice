@@ -16,11 +16,11 @@ XNA Y A MID VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.19u} ad={wn*0.34u} ps={wn+0
 XNB MID B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.19u} ps={2*(wn+0.34u)} pd={wn+0.38u}
 .ends timer_nand2
 
-.subckt timer_nor2 A B Y VDD VSS
-XPA MID A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
-XPB Y B MID VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
-XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.68u
-XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.68u
+.subckt timer_nor2 A B Y VDD VSS wn=0.3u wp=0.6u
+XPA MID A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.19u} ps={2*(wp+0.34u)} pd={wp+0.38u}
+XPB Y B MID VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.19u} ad={wp*0.34u} ps={wp+0.38u} pd={2*(wp+0.34u)}
+XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.19u} ps={2*(wn+0.34u)} pd={wn+0.38u}
+XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.19u} ps={2*(wn+0.34u)} pd={wn+0.38u}
 .ends timer_nor2
 
 .subckt timer CLK RST_N RD WR RBL_REP WEN_R WEN_W PCH_B SAE VDD VSS
@@ -47,7 +47,7 @@ XACCESS_NOR RD WR IDLE VDD VSS timer_nor2
 XACCESS_INV IDLE ACCESS VDD VSS timer_inverter
 XRESET_INV RST_N RESET_ASYNC VDD VSS timer_inverter
 XRESET_NOR REPLICA_DONE RESET_ASYNC CLEAR_B VDD VSS timer_nor2
-XCLEAR CLEAR_B CLEAR VDD VSS timer_inverter
+XCLEAR CLEAR_B CLEAR VDD VSS timer_inverter wn=0.6u wp=0.9u $ the clear path sets the end of every pulse
 XCLOCK_B CLK_DELAYED CK_B VDD VSS timer_inverter
 
 XMASTER_PASS_N ACCESS CK_B MASTER VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ master open while the delayed clock is low
@@ -60,7 +60,7 @@ XMASTER_KEEP_N1 MKN MASTER_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0
 
 XSLAVE_PASS_N MASTER_B CLK_DELAYED SLAVE VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slave open while the delayed clock is high
 XSLAVE_PASS_P MASTER_B CK_B SLAVE VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSLAVE_GATE SLAVE CLEAR WLEN VDD VSS timer_nor2
+XSLAVE_GATE SLAVE CLEAR WLEN VDD VSS timer_nor2 wn=0.6u wp=1.2u $ WLEN carries 12 fF of drawn wire, four gate inputs and the replica precharge
 XSLAVE_KEEP_P1 SKP WLEN VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.029p ps=0.98u pd=0.53u $ minimum keeper
 XSLAVE_KEEP_P2 SLAVE CLK_DELAYED SKP VDD sg13_lv_pmos w=0.15u l=0.13u as=0.029p ad=0.051p ps=0.53u pd=0.98u
 XSLAVE_KEEP_N2 SLAVE CK_B SKN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.029p ad=0.051p ps=0.53u pd=0.98u
@@ -69,7 +69,7 @@ XSLAVE_KEEP_N1 SKN WLEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.029p
 * DUMMY WORD LINE
 * A copy of the WEN gate and the final decoder gate, loaded like one read word line,
 * so the replica starts when the accessed RWL does.
-XDUMMY_GATE WLEN VDD DUMMY_EN_B VDD VSS timer_nand2
+XDUMMY_GATE WLEN VDD DUMMY_EN_B VDD VSS timer_nand2 wn=0.9u wp=0.9u $ as the read gate
 XDUMMY_EN DUMMY_EN_B DUMMY_EN VDD VSS timer_inverter wn=1u wp=1.5u
 XDUMMY_DRIVER VDD VDD DUMMY_EN DUMMY_WL VDD VSS wl_driver
 * The other 15 wl_driver enable inputs on WEN_R, each its EN gate pair with source and drain on the
@@ -124,14 +124,14 @@ XREPLICA1 DUMMY_WL RBL_REP VDD VSS read_port
 XREPLICA2 DUMMY_WL RBL_REP VDD VSS read_port
 XREPLICA3 DUMMY_WL RBL_REP VDD VSS read_port
 XREPLICA4 DUMMY_WL RBL_REP VDD VSS read_port
-XREPLICA_PRECHARGE RBL_REP WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ twice the column's, so the replica's 200 fF is restored within the idle part of a 40 ns period at ss 0.75 V
+XREPLICA_PRECHARGE RBL_REP WLEN VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u $ two fingers, so the four loads of a 64-row replica are restored between pulses at ss 0.75 V and a 40 ns period
 XREPLICA_TRIP_P REPLICA_DONE RBL_REP VDD VDD sg13_lv_pmos w=0.45u l=0.4u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ the sense buffer's trip stage
 XREPLICA_TRIP_N REPLICA_DONE RBL_REP VSS VSS sg13_lv_nmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the sense buffer's trip stage
 
 * WORD-LINE ENABLES
-XREAD_GATE WLEN RD READ_B VDD VSS timer_nand2
+XREAD_GATE WLEN RD READ_B VDD VSS timer_nand2 wn=0.9u wp=0.9u $ READ_B carries 7 fF of drawn wire and five gates
 XREAD_EN READ_B WEN_R VDD VSS timer_inverter wn=1u wp=1.5u $ 16 wl_driver inputs and their wire
-XWRITE_GATE WLEN WR WRITE_B VDD VSS timer_nand2
+XWRITE_GATE WLEN WR WRITE_B VDD VSS timer_nand2 wn=0.9u wp=0.9u $ as the read gate
 XWRITE_EN WRITE_B WEN_W VDD VSS timer_inverter wn=1u wp=1.5u $ 16 wl_driver inputs and their wire
 
 * SENSE ENABLE

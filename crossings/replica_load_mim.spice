@@ -11,5 +11,5 @@ XDRAIN4 RBL_REP VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 XLOAD RBL_REP VSS cap_cmim w=11.03u l=11.03u $ bottom plate on VSS
 
 * WIRE
-XWIRE RBL_REP VSS cparasitic c=8.0f $ the drawn RBL wire of 16 rows, extracted
+XWIRE RBL_REP VSS cparasitic c=4.0f $ the drawn replica load's own RBL wire, extracted; the timer carries the rest
 .ends replica_load

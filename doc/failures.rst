@@ -730,3 +730,19 @@ wd_n, which put WD above the 1.5 fF that its input devices' comment counts.
 
 *Fix:* the contact sits above the input pull-up, so WD crosses no other signal. WD now carries
 0.58 fF of wiring, 1.78 fF in all by charge.
+
+Planted faults that no longer reached the macro
+-----------------------------------------------
+
+*Failed:* with the row decoder drawn, tests/faults/read_gate_on_write_enable.patch, which
+changes cells/row_decoder.spice alone, left access_time_typical met (``signoff run
+signoff/sram16x16.toml --only faults``), so the fault was not caught.
+
+*Cause:* signoff/sram16x16.toml simulates a block with a layout from its extraction, so a patch
+to that block's schematic changes nothing that the benches run. The precharge fault on the timer
+has the same cause.
+
+*Fix:* both patches change the layout script as well as the schematic (the read drivers' enable
+stubs run to WEN_W, and the precharge driver is drawn with a start-delay stage's sizes), and
+both faults rebuild the GDS with ``make gds`` before their rows run. The patched decoder still
+matches its patched schematic in LVS.

@@ -98,7 +98,7 @@ Loads against the schematic
 The schematics had estimated wire capacitors where the layout was not drawn. Each was compared
 with the extraction (``signoff extract`` on the block's configuration, the sum of every extracted
 capacitor on the net with its couplings) and then taken out of the schematic. The table is from
-commit COMMIT.
+commit d680497.
 
 .. list-table:: Assumed and extracted loads
    :header-rows: 1
@@ -147,7 +147,7 @@ Per-block rows
 --------------
 
 Each configuration has DRC, LVS, capacitance extraction and rows on the block alone at typical,
-slow_cold and fast_hot, from ``signoff run signoff/BLOCK.toml`` at commit COMMIT (extracted
+slow_cold and fast_hot, from ``signoff run signoff/BLOCK.toml`` at commit d680497 (extracted
 layouts).
 
 .. list-table::
@@ -200,3 +200,52 @@ after the data register's clock tree and clock-to-Q: 2.5 ns at 0.75 V (6 ns less
 from 1.08 V (2 ns less 0.5 ns). The replica load's band allows it to be lighter than the schematic
 by its 8 fF of wire, part of which the timer carries, and by the kit's 4.3 fF pre-layout estimate
 on its six devices, which extraction replaces.
+
+The macro on drawn periphery
+----------------------------
+
+Run T is column16_timing and column64_access on the drawn periphery at commit d680497, ``signoff
+sim signoff/sram16x16.toml column16_timing --corner slow_cold,sf_cold`` (30 samples at each, as the
+rows have them), the same bench nominal at typical, slow_cold and sf_cold and at 1.08 V, and
+column64_access at typical. Run P is CI at commit 95afc55, on the schematic periphery.
+
+.. list-table:: Timing rows, run P (schematic periphery) against run T (drawn periphery)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row, corner
+     - Run P
+     - Run T
+   * - read_timing_slack, 3 sigma, slow_cold / sf_cold
+     - 1.97 / 1.53 ns
+     - 4.72 / 3.26 ns
+   * - read_window_mean, slow_cold / sf_cold
+     - 0.632 / 0.654
+     - 0.939 / 0.931
+   * - read_window_sigma, slow_cold / sf_cold
+     - 0.110 / 0.103
+     - 0.106 / 0.102
+   * - write_timing_slack, 3 sigma, slow_cold / sf_cold
+     - 7.12 / 5.17 ns
+     - 9.88 / 7.11 ns
+   * - write_window_mean, _sigma, slow_cold / sf_cold
+     - 2.314 / 2.432, 0.103 / 0.107
+     - 2.627 / 2.733, 0.059 / 0.061
+   * - start_timing_slack, worst sample, slow_cold / sf_cold
+     - 1.26 / 1.55 ns
+     - 2.14 / 1.88 ns
+   * - replica_idle_droop, slow_cold
+     - 0.49 mV
+     - 0.05 mV
+   * - access_time_typical, column64_access
+     - 3.86 ns
+     - 4.63 ns
+
+Every row still holds. The drawn timer's longer start delay and read pulse raise the start slack
+and the read window and cost 0.77 ns of access time at typical, where the 5 ns limit leaves
+0.37 ns. The accessed RWL rises 0.57 ns after the dummy word line at slow_cold (0.52 ns with
+neither enable's wire drawn), so the replica still starts with the word line it stands for.
+Each column16_timing run took about 67 s of one core in run T against 45 s in run P, with the
+same Newton iterations within 12%, since the extracted decoder and timer add 1,857 coupling
+capacitors to the matrix. Both runs shared the machine with other jobs, so the CI run is the
+measure of cost.

@@ -54,7 +54,7 @@ class Drawing:
         self.box("activ", left, y - 150, right, y + 150)
         if substrate:
             self.box("psd", left - 30, y - 180, right + 30, y + 180)
-        for x in range(left + 100, right - 159, 400):
+        for x in range(left + 100, right - 229, 400):  # each contact 70 nm inside the active
             self.box("cont", x, y - 80, x + 160, y + 80)
 
     def label(self, layer, text, x, y, half=100):

@@ -61,10 +61,10 @@ def nand2(a, b, y, mid, width="0.45u"):
     ]
 
 
-def nor2(a, b, y, mid):
+def nor2(a, b, y, mid, wn="0.3u", wp="0.6u"):
     return [
-        {"n": device("0.3u", "0.13u", ["VSS", y], a), "p": device("0.6u", "0.13u", ["VDD", mid], a)},
-        {"n": device("0.3u", "0.13u", ["VSS", y], b), "p": device("0.6u", "0.13u", [mid, y], b)},
+        {"n": device(wn, "0.13u", ["VSS", y], a), "p": device(wp, "0.13u", ["VDD", mid], a)},
+        {"n": device(wn, "0.13u", ["VSS", y], b), "p": device(wp, "0.13u", [mid, y], b)},
     ]
 
 
@@ -358,14 +358,14 @@ def timer(layout):
     upper.group(nand2("MASTER", "CLEAR_B", "MASTER_B", "MASTER_MID"), TIMER_LOCAL)
     upper.group(keeper("MASTER_B", "MASTER", "CLK_DELAYED", "CK_B", "MKP", "MKN"), TIMER_LOCAL)
     upper.group(pass_gate("MASTER_B", "SLAVE", "CLK_DELAYED", "CK_B"), TIMER_LOCAL)
-    upper.group(nor2("SLAVE", "CLEAR", "WLEN", "SLAVE_MID"), TIMER_LOCAL)
+    upper.group(nor2("SLAVE", "CLEAR", "WLEN", "SLAVE_MID", "0.6u", "1.2u"), TIMER_LOCAL)
     upper.group(keeper("WLEN", "SLAVE", "CK_B", "CLK_DELAYED", "SKP", "SKN"), TIMER_LOCAL)
-    upper.group(inverter("CLEAR_B", "CLEAR"))
+    upper.group(inverter("CLEAR_B", "CLEAR", "0.6u", "0.9u"))
     upper.group(nor2("REPLICA_DONE", "RESET_ASYNC", "CLEAR_B", "CLEAR_MID"), TIMER_LOCAL)
 
     # replica and the other 12 read-access gates on the dummy word line
     upper.group(inverter("RBL_REP", "REPLICA_DONE", "0.5u", "0.45u", "0.4u"))
-    upper.site(p=device("1.2u", "0.13u", ["VDD", "RBL_REP"], "WLEN"))
+    upper.site(p=device("2.4u", "0.13u", ["VDD", "RBL_REP", "VDD"], "WLEN", fingers=2))
     for index in range(4):
         upper.read_port("DUMMY_WL", "RBL_REP")
     upper.site(device("3.6u", "0.13u", ["VSS"] * 13, "DUMMY_WL", fingers=12))
@@ -382,12 +382,12 @@ def timer(layout):
     lower.group(inverter("PRECHARGE", "PRECHARGE_MID"))
     lower.group(inverter("PRECHARGE_MID", "PCH_B", "1u", "1.5u"))
     lower.group(inverter("READ_B", "WEN_R", "1u", "1.5u"))
-    lower.group(nand2("WLEN", "RD", "READ_B", "READ_MID"), TIMER_LOCAL)
-    lower.group(nand2("WLEN", "WR", "WRITE_B", "WRITE_MID"), TIMER_LOCAL)
+    lower.group(nand2("WLEN", "RD", "READ_B", "READ_MID", "0.9u"), TIMER_LOCAL)
+    lower.group(nand2("WLEN", "WR", "WRITE_B", "WRITE_MID", "0.9u"), TIMER_LOCAL)
     lower.group(inverter("WRITE_B", "WEN_W", "1u", "1.5u"))
 
     # dummy word line, with the other 15 enable inputs on the read enable as fingers of one pair
-    lower.group(nand2("WLEN", "VDD", "DUMMY_EN_B", "DUMMY_MID"), TIMER_LOCAL)
+    lower.group(nand2("WLEN", "VDD", "DUMMY_EN_B", "DUMMY_MID", "0.9u"), TIMER_LOCAL)
     lower.group(inverter("DUMMY_EN_B", "DUMMY_EN", "1u", "1.5u"))
     lower.site(device("13.5u", "0.13u", ["VSS"] * 16, "DUMMY_EN", fingers=15),
                device("9u", "0.13u", ["VDD"] * 16, "DUMMY_EN", fingers=15))
