@@ -289,11 +289,11 @@ blocks' bounding boxes, and the wiring between them is not counted.
    * - write driver, one a column
      - 4.73 um x 3.83 um = 18.1 um2
    * - timer
-     - 65.75 um x 16.20 um = 1,065.2 um2
+     - 66.26 um x 16.20 um = 1,073.4 um2
    * - replica load
      - 6.08 um x 7.16 um = 43.5 um2
    * - drawn blocks of one macro (16 columns, 16 write drivers, decoder, timer, replica load)
-     - 6,341 um2
+     - 6,349 um2
    * - routed scrambler, cells placed at 40% of the core
      - 3,112 um2 of cells in a core of 4,834 um2 (``make flow``)
 

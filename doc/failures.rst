@@ -687,11 +687,12 @@ load, and WLEN, CK_B and CLK_DELAYED carry 12.3, 9.2 and 7.3 fF. The read pulse 
 its 200 fF within the rest of the 40 ns period.
 
 *Fix:* the start delay's channels are 0.6 um, which gives 2.35 ns at typical and 7.64 ns at
-slow_cold from CLK to the delayed clock, and the replica precharge is 1.2 um. Nominal
-column16_timing then gives a start slack of 1.54, 2.50 and 2.31 ns at typical, slow_cold and
-sf_cold (1.37, 1.52 and 1.73 ns in run P on the schematic periphery), the replica droop is below
-0.05 mV, and column64_access reads in 4.63 ns at typical. The read pulse stays longer than the
-schematic's, so the read window's log mean rose from 0.63 to 0.93 at slow_cold.
+slow_cold from CLK to the delayed clock, and the replica precharge is 1.2 um (two fingers of 1.2 um
+since the next entry). Nominal column16_timing then gives a start slack of 1.54, 2.50 and 2.31 ns
+at typical, slow_cold and sf_cold (1.37, 1.52 and 1.73 ns in run P on the schematic periphery),
+the replica droop is below 0.05 mV, and column64_access reads in 4.63 ns at typical. The read
+pulse stays longer than the schematic's, so the read window's log mean rose from 0.63 to 0.93 at
+slow_cold.
 
 We tried 0.5 um channels first (1.88 and 6.32 ns, 4.14 ns access). At slow_cold the first read
 out of reset then opened no word line: ACCESS rose 1.18 ns before the delayed clock, less than
@@ -746,3 +747,38 @@ has the same cause.
 stubs run to WEN_W, and the precharge driver is drawn with a start-delay stage's sizes), and
 both faults rebuild the GDS with ``make gds`` before their rows run. The patched decoder still
 matches its patched schematic in LVS.
+
+A 64-row read overran the 40 ns period
+--------------------------------------
+
+*Failed:* with the drawn timer at 0.6 um, column64_access at slow_cold lost its second read (run by
+hand, ``signoff sim signoff/sram16x16.toml column64_access --corner slow_cold``), and the
+crossing runs of column64_access, column64_margin and column64_unscrambled at slow_cold printed
+no figures. CI would have failed access_time there.
+
+*Cause:* the four replica loads of a 64-row replica take 16 ns to discharge at slow_cold, and on
+the drawn timer the trip stage, the clear path (REPLICA_DONE to WLEN, 3.1 ns) and WLEN to WEN_R
+(2.7 ns) closed the word line 42 ns after its clock edge, past the next edge. The replica was
+still below its trip point when the next delayed clock came, so the clear held the pulse
+flip-flop and that access opened no word line. The bench also stopped 30 ns after its last edge,
+before the longer third read had released its precharge.
+
+*Fix:* the clear inverter (0.6/0.9 um), the NOR that drives WLEN (0.6/1.2 um) and the read, write
+and dummy enable gates (0.9 um) are wider, since WLEN carries 12 fF of drawn wire and READ_B 7 fF,
+and the replica precharge has two fingers of 1.2 um, so the 64-row replica recovers before the
+next delayed clock. The 64-row word line now closes about 39 ns after its edge at slow_cold, and
+column64_access runs 50 ns past its last edge below 1.08 V. column64_access reads in 24.72 ns at
+slow_cold (21.06 ns in run P) and 4.42 ns at typical.
+
+Tie contacts at the edge of their active
+----------------------------------------
+
+*Failed:* after the replica precharge became two fingers, the kit's DRC found Cnt.c and Cnt.g2 at
+the end of the timer's tie rows.
+
+*Cause:* layout/draw.py placed a tie's last contact wherever it began less than 159 nm from the
+right end of the active, so a contact could end at the active's edge. The earlier lengths had
+happened to leave room.
+
+*Fix:* the last contact of a tie ends at least 70 nm inside its active. The other blocks' ties
+kept their contacts, and every block passed DRC again.

@@ -35,8 +35,8 @@ parts of the macro still simulated without a drawn layout of our own.
      - one on top of each column, mirrored as the column is
    * - timer
      - layout/timer.py
-     - 65.75 x 16.20 um
-     - 1,065.2 um2
+     - 66.26 x 16.20 um
+     - 1,073.4 um2
      - below the array, beside the replica load
    * - replica_load
      - layout/timer.py
@@ -44,7 +44,7 @@ parts of the macro still simulated without a drawn layout of our own.
      - 43.5 um2
      - beside the timer
 
-The blocks of one macro add up to 6,341 um2 (16 columns, 16 write drivers, the decoder, the timer
+The blocks of one macro add up to 6,349 um2 (16 columns, 16 write drivers, the decoder, the timer
 and one replica load), without the routed scrambler and the wiring between blocks. The macro is
 not assembled yet.
 
@@ -85,12 +85,33 @@ Netgen drops devices whose source and drain are shorted, so LVS does not count t
 extracted netlist holds all 30 enable fingers and the 12 dummy gates. The replica load carries
 its two 4/2 um MOS capacitors and four off drains on a second VSS rail with a short RBL_REP bus.
 
-Two sizes of the timer changed with the drawing. The start delay's eight stages have 0.6 um
-channels in place of 0.7 um, since each stage's drawn wire of about 3 fF had nearly doubled the
-delay and put the access time over 5 ns at typical, while 0.5 um lost the first access out of
-reset at slow_cold, and the replica precharge is 1.2 um in place of 0.6 um, since the drawn read pulse ends
-later and the replica must still be restored before the next edge at slow_cold (design failure
-notes, "Drawn timer twice as slow as its schematic").
+The drawn wire moved the timer's timing, so some of its sizes changed with the drawing (design
+failure notes, "Drawn timer twice as slow as its schematic" and "A 64-row read overran the 40 ns
+period"):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Devices
+     - Schematic, then drawn
+     - Reason
+   * - start delay, eight stages
+     - 0.7 um, then 0.6 um channels
+     - about 3 fF of wire a stage nearly doubled the delay; 0.5 um lost the first access out of
+       reset at slow_cold
+   * - replica precharge
+     - 0.6 um, then 2 x 1.2 um
+     - the drawn pulse ends later, and a 64-row replica must still recover before the next edge
+   * - WLEN driver (slave NOR)
+     - 0.3/0.6 um, then 0.6/1.2 um
+     - WLEN carries 12 fF of wire, four gates and the replica precharge
+   * - clear inverter
+     - 0.3/0.45 um, then 0.6/0.9 um
+     - it ends every pulse
+   * - read, write and dummy enable gates
+     - 0.45 um, then 0.9 um
+     - READ_B carries 7 fF of wire and five gates; the dummy gate stays a copy of the read gate
 
 Loads against the schematic
 ---------------------------
@@ -98,7 +119,7 @@ Loads against the schematic
 The schematics had estimated wire capacitors where the layout was not drawn. Each was compared
 with the extraction (``signoff extract`` on the block's configuration, the sum of every extracted
 capacitor on the net with its couplings) and then taken out of the schematic. The table is from
-commit d680497.
+commit d4940a3.
 
 .. list-table:: Assumed and extracted loads
    :header-rows: 1
@@ -119,13 +140,13 @@ commit d680497.
      - 2.6 to 3.3 fF on an RWL, 0.96 fF on a WWL
    * - DUMMY_EN (timer)
      - 34 fF, 26 fF of it for 15 enable inputs
-     - the 15 inputs drawn as devices and 7.99 fF of wire
+     - the 15 inputs drawn as devices and 7.98 fF of wire
    * - DUMMY_WL (timer)
      - 16.5 fF
-     - 16.51 fF
+     - 16.38 fF
    * - RBL_REP (timer and replica load)
      - 8.0 fF of wire in the replica load
-     - 4.09 fF in the timer and 4.03 fF in the replica load, 8.12 fF together
+     - 4.12 fF in the timer and 4.03 fF in the replica load, 8.15 fF together
    * - WD (write driver)
      - about 1.5 fF
      - 1.78 fF by charge, 0.58 fF of it wire
@@ -147,7 +168,7 @@ Per-block rows
 --------------
 
 Each configuration has DRC, LVS, capacitance extraction and rows on the block alone at typical,
-slow_cold and fast_hot, from ``signoff run signoff/BLOCK.toml`` at commit d680497 (extracted
+slow_cold and fast_hot, from ``signoff run signoff/BLOCK.toml`` at commit d4940a3 (extracted
 layouts).
 
 .. list-table::
@@ -186,9 +207,9 @@ layouts).
      - 0
    * - timer
      - read pulse, WEN_R 50% to 50% (printed)
-     - 1.755 ns
-     - 12.36 ns
-     - 1.316 ns
+     - 1.618 ns
+     - 11.02 ns
+     - 1.237 ns
    * - replica_load
      - RBL_REP capacitance over the schematic's (0.94 to 1.00)
      - 0.961

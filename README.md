@@ -50,9 +50,9 @@ the blocks is not drawn yet, since the macro is not assembled.
 
 ## Results
 
-Every bench of signoff/sram16x16.toml runs on the 16 extracted columns (Magic, capacitance only)
-with the rest of the macro schematic and the routed scrambler, so the transistor figures below
-are from the extracted column. The logic rows come from the column model in Icarus, the model
+Every bench of signoff/sram16x16.toml runs on the extracted columns, row decoder, write drivers,
+timer and replica load (Magic, capacitance only) with the routed scrambler, so the transistor
+figures below are from extracted layouts. The logic rows come from the column model in Icarus, the model
 rows compare the model with the extracted column, and the flow rows come from OpenROAD. The
 runs are:
 
@@ -207,9 +207,9 @@ estimates.
 | column, 16 cells with precharge and sense buffer | 4.71 um x 53.14 um | 250.3 um2 |
 | row_decoder, 32 word-line drivers and two predecoders | 17.16 um x 54.64 um | 937.6 um2 |
 | write_driver | 4.73 um x 3.83 um | 18.1 um2 |
-| timer | 65.75 um x 16.20 um | 1,065.2 um2 |
+| timer | 66.26 um x 16.20 um | 1,073.4 um2 |
 | replica_load | 6.08 um x 7.16 um | 43.5 um2 |
-| one macro's blocks (16 columns, 16 write drivers, decoder, timer, replica load) | | 6,341 um2 |
+| one macro's blocks (16 columns, 16 write drivers, decoder, timer, replica load) | | 6,349 um2 |
 
 The sum leaves out the routed scrambler and the wiring between the blocks.
 
