@@ -336,11 +336,14 @@ the 40 ns period.
      - 300 of 300
      - 300 of 300
 
-Each block's shortest bench was also run at the supply and temperature crossings that the
-corners leave out, ss 0 C 1.32 V and ff 85 C 0.75 V, and the timer's replica load was run
-against a MIM capacitor of the same value (run D, note "Crossings of supply and temperature"). No block stopped working
-and no row was missed. At ff 85 C 0.75 V the 64-row access is 8.54 ns and the margins 467 mV
-(stored 1) and 286 mV (stored 0) on nominal devices.
+The 300-sample records above are from the schematic periphery and were not run again on the
+drawn one. On the drawn periphery the same rows with 30 samples hold with a wider read window
+(note "Drawn periphery", run T). Each block's shortest bench was also run on the drawn periphery
+at the supply and temperature crossings that the corners leave out, ss 0 C 1.32 V and ff 85 C
+0.75 V, and the timer's replica load was run against a MIM capacitor (run Y, note "Crossings of
+supply and temperature"). No block stopped working and no row was missed. At ff 85 C 0.75 V the
+64-row access is 9.87 ns and the margins 466 mV (stored 1) and 286 mV (stored 0) on nominal
+devices.
 
 Logic, flow and model
 ---------------------

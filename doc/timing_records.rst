@@ -9,6 +9,9 @@ column with the rest schematic, the clock path that flow/clock_path.py cuts out 
 scrambler, the 40 ns period at 0.75 V, the solver settings of signoff/sram16x16.toml and its
 0.5 ns step cap. Samples 1 to 30 are the samples that the sign-off run draws.
 
+These records predate the drawn periphery and were not run again on it. The drawn timer has a
+longer start delay and read pulse, which widen the read window (note "Drawn periphery").
+
 Run R is ``make timing-records`` on a clone of commit 95afc55, with its two corners side by side
 on 4 cores each: the recipe ran slow_cold, and sf_cold ran as the same ``signoff sim`` command
 into its own folder, whose logs were then copied as the recipe copies them before
