@@ -10,6 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "nwell": (31, 0), "poly": (5, 0), "cont": (6, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0),
 }
 LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 PINS = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2)}
@@ -48,6 +49,14 @@ class Drawing:
         self.box("via2", x - 95, y - 95, x + 95, y + 95)
         self.box("metal2", x - metal2[0] // 2, y - metal2[1] // 2, x + metal2[0] // 2, y + metal2[1] // 2)
         self.box("metal3", x - metal3[0] // 2, y - metal3[1] // 2, x + metal3[0] // 2, y + metal3[1] // 2)
+
+    def via3(self, x, y, metal3=(290, 200), metal4=(200, 290)):
+        """Via3 with its pads, either left out (None) where a line of that metal runs over it."""
+        self.box("via3", x - 95, y - 95, x + 95, y + 95)
+        if metal3:
+            self.box("metal3", x - metal3[0] // 2, y - metal3[1] // 2, x + metal3[0] // 2, y + metal3[1] // 2)
+        if metal4:
+            self.box("metal4", x - metal4[0] // 2, y - metal4[1] // 2, x + metal4[0] // 2, y + metal4[1] // 2)
 
     def tie(self, left, right, y, substrate=True):
         """A row of contacts on active along y, pSD for a substrate tie, bare for a well tie."""

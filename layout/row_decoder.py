@@ -18,18 +18,6 @@ def place(draw, kind, width, x, y, rotation=0, fingers=1):
     draw.device(kind, width, "0.13u", x, y, rotation=rotation, fingers=fingers)
 
 
-def via3(draw, x, y, metal3=0):
-    """Via3 onto a Metal4 line along x, with a Metal3 pad metal3 long where no Metal3 line runs."""
-    layout, cell = draw.layout, draw.cell
-    cell.shapes(layout.layer(49, 0)).insert(db.Box(x - 95, y - 95, x + 95, y + 95))
-    if metal3:
-        cell.shapes(layout.layer(30, 0)).insert(db.Box(x - metal3 // 2, y - 100, x + metal3 // 2, y + 100))
-
-
-def metal4(draw, left, bottom, right, top):
-    draw.cell.shapes(draw.layout.layer(50, 0)).insert(db.Box(left, bottom, right, top))
-
-
 def stub(draw, x, y_from, y_to, width=200, metal1=(210, 290)):
     """Via1 at y_from, a Metal2 run and via2 at y_to, at least the minimum Metal2 area long."""
     low, high = min(y_from, y_to) - 145, max(y_from, y_to) + 145
@@ -254,16 +242,16 @@ def row_decoder(layout):
         # inputs across the tracks, on Metal4 to keep them off RWL and the Metal2 tracks
         for line in (PA_LINE, PB_LINE):
             y = row_y(row, line)
-            metal4(draw, track_left - 490, y - 100, track_right + 490, y + 100)
-            via3(draw, track_left - 300, y)
-            via3(draw, track_right + 300, y)
+            draw.box("metal4", track_left - 490, y - 100, track_right + 490, y + 100)
+            draw.via3(track_left - 300, y, metal3=None, metal4=None)
+            draw.via3(track_right + 300, y, metal3=None, metal4=None)
         y = row_y(row, EN_LINE)
         draw.box("metal3", track_left, y - 100, track_x["WEN_R"] + 145, y + 100)
         draw.box("metal3", track_x["WEN_W"] - 145, y - 100, track_right, y + 100)
         for name, line in ((f"pre_low{row % 4}", PA_LINE), (f"pre_high{row // 4}", PB_LINE), ("WEN_W", EN_LINE), ("WEN_R", EN_LINE)):
             draw.via2(track_x[name], row_y(row, line))
             if line != EN_LINE:
-                via3(draw, track_x[name], row_y(row, line), metal3=720)
+                draw.via3(track_x[name], row_y(row, line), metal3=(720, 200), metal4=None)
             track_top[name] = max(track_top[name], row_y(row, line) + 145)
 
         # well between the tracks

@@ -16,7 +16,6 @@ TRACK_BOTTOM, TRACK_PITCH = 2600, 630
 METAL2_PITCH = 510
 SITE_MARGIN = 360  # from the last Metal2 column of a site to the first terminal of the next
 RAILS = ("VDD", "VSS")
-EXTRA_LAYERS = {"via3": (49, 0), "metal4": (50, 0)}
 LOWER_OFFSET = 7000  # x of the lower row, which hangs mirrored from the shared VSS rail
 WORD_LINE_HALF = 805  # of the dummy read word line
 KEEP_CLEAR = 1300  # of the widened dummy word line, either side of an RBL_REP riser
@@ -303,7 +302,7 @@ class Row:
         self.bridges(local)
         self.wire()
         for net, x in self.joins.items():
-            via3(self.draw, x, self.tracks[net])
+            self.draw.via3(x, self.tracks[net])
         left, right = -300, self.x
         self.box("metal1", left, VSS_Y - RAIL, right, VSS_Y + RAIL)
         self.box("metal1", left, VDD_Y - RAIL, right, VDD_Y + RAIL)
@@ -319,17 +318,6 @@ class Row:
     def span(self, net):
         xs = [x for x, _, name in self.columns if name == net]
         return min(xs), max(xs)
-
-
-def via3(draw, x, y):
-    """Metal3 to Metal4, drawn as the kit's via2 is."""
-    for layer, size in (("via3", (95, 95)), ("metal3", (145, 100)), ("metal4", (100, 145))):
-        index = draw.layout.layer(*EXTRA_LAYERS.get(layer, LAYERS.get(layer)))
-        draw.cell.shapes(index).insert(db.Box(x - size[0], y - size[1], x + size[0], y + size[1]))
-
-
-def metal4(draw, x, bottom, top):
-    draw.cell.shapes(draw.layout.layer(*EXTRA_LAYERS["metal4"])).insert(db.Box(x - 100, bottom, x + 100, top))
 
 
 # TIMER
@@ -427,7 +415,7 @@ def timer(layout):
     draw.instance(upper.cell, 0, 0)
     cell.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans(db.Trans.M0, LOWER_OFFSET, 0)))
     for net, x in joins.items():
-        metal4(draw, x, -lower.tracks[net] - 145, upper.tracks[net] + 145)
+        draw.box("metal4", x - 100, -lower.tracks[net] - 145, x + 100, upper.tracks[net] + 145)
 
     # VDD of both rows, joined past the left end
     join_x = -900
