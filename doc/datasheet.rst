@@ -82,7 +82,7 @@ Operating conditions
 
 Every access is timed inside the macro, so the clock sets no upper bound on any internal window.
 Below the range, at 0.6 V, typical and 27 C, the macro still wrote and read the checkerboard
-without error, with t_acc 25.20 ns at a 100 ns period (stretch row read_0v6, run P).
+without error, with t_acc 31.25 ns at a 100 ns period (stretch row read_0v6, run X).
 
 Timing
 ------
@@ -116,37 +116,39 @@ with its 64-row replica load.
      - 40 ns
      - 40 ns
    * - macro t_acc, checkerboard
-     - 3.43 ns
-     - 2.90 ns
-     - 16.08 ns
-     - 10.93 ns
-     - 10.03 ns
+     - 4.01 ns
+     - 3.26 ns
+     - 20.01 ns
+     - 13.17 ns
+     - 12.26 ns
    * - macro t_acc, image
-     - 3.43 ns
-     - 2.90 ns
-     - 16.06 ns
-     - 10.94 ns
-     - 10.02 ns
+     - 4.00 ns
+     - 3.26 ns
+     - 19.98 ns
+     - 13.17 ns
+     - 12.26 ns
    * - macro t_qh, shortest of both benches
      - 0.55 ns
      - 0.38 ns
-     - 3.79 ns
+     - 3.80 ns
      - 2.37 ns
      - 1.94 ns
    * - 64-row t_access, CLK to XOR output
-     - 3.86 ns
-     - 3.21 ns
-     - 21.06 ns
-     - 13.99 ns
-     - 11.62 ns
+     - 4.42 ns
+     - 3.56 ns
+     - 24.72 ns
+     - 16.23 ns
+     - 13.82 ns
    * - 64-row RWL 50% to SO 50%
      - 1.20 ns
      - 0.88 ns
-     - 10.33 ns
+     - 10.34 ns
      - 6.70 ns
-     - 4.23 ns
+     - 4.24 ns
 
-Source: run P, schematic with the 16 extracted columns and the routed scrambler. The macro decks
+Source: run X (CI at commit dfca2ae), the extracted columns and periphery with the routed
+scrambler. Against run P on the schematic periphery, the drawn periphery, mostly the timer's longer start delay, adds
+0.6 ns to t_acc at typical and 4 ns at slow_cold (note "Drawn periphery"). The macro decks
 run at a charge tolerance of 0.5 fC, which moved t_acc and t_qh by at most 0.55% against the
 configuration's 0.1 fC (design failure notes, "Looser tolerances in the macro decks"). The
 period does not move these figures: at 40 ns the macro's t_acc at slow_cold was 16.045 ns with
@@ -155,8 +157,8 @@ the configuration's tolerance, against 16.04 ns at 100 ns in run M.
 The read access of the whole macro adds clock-to-Q of the scrambler's registers, the decoder, the
 word line, the bitline, the sense latch and the read XOR. The timer starts the word line a fixed
 delay after CLK, long enough for the registered address to settle through the decoder. That
-margin is the project row start_timing_slack: 1.26 ns at slow_cold and 1.55 ns at sf_cold, worst
-of 30 mismatch samples, run P. It covers every address bit from its register, and at each edge
+margin is the project row start_timing_slack: 2.03 ns at slow_cold and 1.54 ns at sf_cold, worst
+of 30 mismatch samples, run X. It covers every address bit from its register, and at each edge
 the row left behind must have closed (its word lines below 10% of VDD) before the next word line
 is half open.
 
@@ -188,12 +190,12 @@ sample given.
      - 85 C
      - Limit
    * - stored 1 above the trip point
-     - 446.2 mV
-     - 459.6 mV
+     - 441.0 mV
+     - 453.8 mV
      - at least 100 mV
    * - stored 0 below the trip point
-     - 287.3 mV
-     - 270.3 mV
+     - 291.4 mV
+     - 274.1 mV
      - at least 100 mV
    * - stored 1, unscrambled worst case
      - 446.1 mV
@@ -204,16 +206,16 @@ sample given.
      - 270.3 mV
      - none
 
-Source: run P for the scrambled column, run U (``make unscrambled-records``, the same 30 samples
-of each corner with the column unscrambled) for the worst case, schematic with the extracted
-column.
+Source: run X for the scrambled column, on the extracted column and periphery, and run U
+(``make unscrambled-records``, the same 30 samples of each corner with the column unscrambled) for
+the worst case, on the schematic periphery before it was drawn.
 
 Standby current
 ---------------
 
 With the clock stopped the macro draws only leakage. The specification holds it at 0.75 V,
-typical, 27 C on the whole transistor macro after writes (macro_standby): 30.9 nA in
-run P, against a limit of 100 nA. The bench averages over its 9th and 10th clock periods, which
+typical, 27 C on the whole transistor macro after writes (macro_standby): 31.1 nA in
+run X, against a limit of 100 nA. The bench averages over its 9th and 10th clock periods, which
 at the 40 ns period begin 140 ns after the last clock edge, against 350 ns at 100 ns in run M
 (27.7 nA), so the macro has had less time to settle. The split below keeps its own 100 ns
 bench.
@@ -338,7 +340,7 @@ the 40 ns period.
 
 The 300-sample records above are from the schematic periphery and were not run again on the
 drawn one. On the drawn periphery the same rows with 30 samples hold with a wider read window
-(note "Drawn periphery", run T). Each block's shortest bench was also run on the drawn periphery
+(note "Drawn periphery", run X). Each block's shortest bench was also run on the drawn periphery
 at the supply and temperature crossings that the corners leave out, ss 0 C 1.32 V and ff 85 C
 0.75 V, and the timer's replica load was run against a MIM capacitor (run Y, note "Crossings of
 supply and temperature"). No block stopped working and no row was missed. At ff 85 C 0.75 V the
@@ -356,8 +358,8 @@ kit's stock OpenROAD flow with a 20 ns clock and a 5% derate: no router violatio
 macro simulates the routed netlist, clock tree included.
 
 The column model (note "Column model") takes its parameters from the extracted column at each corner.
-Its RWL-to-SO time is within 6.8% to 9.2% of the extracted column, and its CLK-to-Q access within
-2.5% to 4.5%, at the five corners (run P).
+Its RWL-to-SO time is within 6.8% to 9.5% of the extracted column, and its CLK-to-Q access within
+2.7% to 3.2%, at the five corners (run X).
 
 Where scrambling pays
 ---------------------
@@ -462,7 +464,7 @@ Runs
    * - C
      - ``signoff run signoff/column.toml``, the drawn column alone
    * - D
-     - ``make -j2 crossings`` on a clone of commit 95afc55
+     - ``make -j2 crossings`` on a clone of commit 95afc55, on the schematic periphery
    * - F
      - ``make flow logic``, then ``signoff sim signoff/sram16x16.toml flow --corner typical``
    * - M
@@ -470,7 +472,13 @@ Runs
        test, then ``signoff run`` on signoff/column.toml and signoff/sram16x16.toml
    * - P
      - ``bash .ci/run`` on a clean clone of commit 95afc55 with an empty HOME, 8 cores, with the
-       40 ns period from 0.75 V to 1.08 V and the macro decks at chgtol 5e-16
+       40 ns period from 0.75 V to 1.08 V and the macro decks at chgtol 5e-16, on the schematic
+       periphery
+   * - X
+     - ``bash .ci/run`` on a clean clone of commit dfca2ae with an empty HOME, 8 cores: every test,
+       then ``signoff run`` on the six configurations, with the column and the periphery drawn
+   * - Y
+     - ``make -j8 crossings`` on the design of commit dfca2ae, the drawn periphery
    * - Q
      - ``signoff sim signoff/sram16x16.toml macro_checkerboard macro_image --samples 0`` on a copy
        of commit ede7e5f, the macro decks at the configuration's chgtol 1e-16 and the 40 ns period

@@ -225,48 +225,55 @@ on its six devices, which extraction replaces.
 The macro on drawn periphery
 ----------------------------
 
-Run T is column16_timing and column64_access on the drawn periphery at commit d680497, ``signoff
-sim signoff/sram16x16.toml column16_timing --corner slow_cold,sf_cold`` (30 samples at each, as the
-rows have them), the same bench nominal at typical, slow_cold and sf_cold and at 1.08 V, and
-column64_access at typical. Run P is CI at commit 95afc55, on the schematic periphery.
+Run X is CI on a clean clone of commit dfca2ae, where every bench of signoff/sram16x16.toml runs
+on the drawn column and periphery, and run P is CI at commit 95afc55 on the schematic periphery.
 
-.. list-table:: Timing rows, run P (schematic periphery) against run T (drawn periphery)
+.. list-table:: Timing rows, run P (schematic periphery) against run X (drawn periphery)
    :header-rows: 1
    :widths: 40 30 30
 
    * - Row, corner
      - Run P
-     - Run T
+     - Run X
    * - read_timing_slack, 3 sigma, slow_cold / sf_cold
      - 1.97 / 1.53 ns
-     - 4.72 / 3.26 ns
+     - 4.13 / 3.22 ns
    * - read_window_mean, slow_cold / sf_cold
      - 0.632 / 0.654
-     - 0.939 / 0.931
+     - 0.821 / 0.871
    * - read_window_sigma, slow_cold / sf_cold
      - 0.110 / 0.103
-     - 0.106 / 0.102
+     - 0.091 / 0.085
    * - write_timing_slack, 3 sigma, slow_cold / sf_cold
      - 7.12 / 5.17 ns
-     - 9.88 / 7.11 ns
+     - 8.65 / 6.44 ns
    * - write_window_mean, _sigma, slow_cold / sf_cold
      - 2.314 / 2.432, 0.103 / 0.107
-     - 2.627 / 2.733, 0.059 / 0.061
+     - 2.463 / 2.612, 0.086 / 0.090
    * - start_timing_slack, worst sample, slow_cold / sf_cold
      - 1.26 / 1.55 ns
-     - 2.14 / 1.88 ns
-   * - replica_idle_droop, slow_cold
-     - 0.49 mV
-     - 0.05 mV
+     - 2.03 / 1.54 ns
+   * - replica_idle_droop, worst corner
+     - 0.49 mV (slow_cold)
+     - 0.05 mV (fast_hot)
    * - access_time_typical, column64_access
      - 3.86 ns
-     - 4.63 ns
+     - 4.42 ns
+   * - access_time, column64_access, slow_cold
+     - 21.06 ns
+     - 24.72 ns
+   * - macro t_acc, checkerboard, typical / slow_cold
+     - 3.43 / 16.08 ns
+     - 4.01 / 20.01 ns
 
 Every row still holds. The drawn timer's longer start delay and read pulse raise the start slack
-and the read window and cost 0.77 ns of access time at typical, where the 5 ns limit leaves
-0.37 ns. The accessed RWL rises 0.57 ns after the dummy word line at slow_cold (0.52 ns with
-neither enable's wire drawn), so the replica still starts with the word line it stands for.
-Each column16_timing run took about 67 s of one core in run T against 45 s in run P, with the
-same Newton iterations within 12%, since the extracted decoder and timer add 1,857 coupling
-capacitors to the matrix. Both runs shared the machine with other jobs, so the CI run is the
-measure of cost.
+and the read window and cost 0.56 ns of access time at typical, where the 5 ns limit leaves
+0.58 ns. A 64-row word line at slow_cold now closes about 1 ns before the next edge of the 40 ns
+period (design failure notes, "A 64-row read overran the 40 ns period"), so a column longer than
+64 rows needs a longer period there. The accessed RWL rises 0.57 ns after the dummy word line at
+slow_cold (0.52 ns with neither enable's wire drawn, both by hand at commit d680497), so the
+replica still starts with the word line that it stands for.
+
+Each column16_timing run took 62 s of one core in run X against 45 s in run P, and each macro run
+1,715 to 2,052 s against 1,352 to 1,581 s, with about the same Newton iterations (README, section
+"Run cost").

@@ -56,14 +56,17 @@ figures below are from extracted layouts. The logic rows come from the column mo
 rows compare the model with the extracted column, and the flow rows come from OpenROAD. The
 runs are:
 
-- Run P: `bash .ci/run` on a clean clone of commit 95afc55, with ../shared beside it and an empty
+- Run X: `bash .ci/run` on a clean clone of commit dfca2ae, with ../shared beside it and an empty
   HOME, on this machine's 8 cores. It builds the flow, the routed scrambler, the clock path and
-  the column's GDS, runs every test and then `signoff run` on both configurations. Every figure
-  of the table comes from it unless the row names another run. The later commits export
-  PDK_ROOT and FLOW_HOME from the Makefile, read the timing records through measure/ngspice_text.py
-  and change documents. `make macro test` passed in a fresh clone of commit be88abf (section
-  "Getting started") and the 181 tests passed after the last code change, but the whole of CI
-  was not run again.
+  the GDS of the five drawn blocks, runs every test and then `signoff run` on all six
+  configurations, each of which ended SIGNOFF PASS. Every figure of the table comes from it
+  unless the row names another run. The later commits change documents and move Via3 and Metal4
+  into layout/draw.py. After them `make gds` wrote GDS files with the same shapes on every layer
+  as before (compared by XOR in KLayout), the 181 tests passed and the five block
+  configurations ended SIGNOFF PASS, but the whole of CI was not run again.
+- Run P: CI on a clean clone of commit 95afc55, the same set-up on the schematic periphery.
+  Its figures are in the note "Run cost" in doc/ and in the note "Drawn periphery", which
+  compares the two.
 - Run U: `make unscrambled-records` at commit d351c9e, column64_margin's 30 samples at fast_hot,
   0.75 V, 0 C and 85 C with the column unscrambled (datasheet/records.toml).
 - Runs M and N: CI on clean clones of the first release (commits d91f477 and a48b53c), at a
@@ -71,7 +74,8 @@ runs are:
   datasheet's earlier records.
 - Run R: `make timing-records`, 300 mismatch samples of column16_timing at slow_cold and sf_cold,
   in the note "Mismatch records of the read and write windows" in doc/.
-- Run D: `make -j2 crossings`, in the note "Crossings of supply and temperature" in doc/.
+- Run Y: `make -j8 crossings` on the drawn periphery, in the note "Crossings of supply and
+  temperature" in doc/. Run D was the same target on the schematic periphery.
 - Run S: both macro decks with trtol 10 added to their charge tolerance, on a copy of commit
   34af769, in the design failure notes ("Raised truncation tolerance in the macro decks").
 - Runs F, J, K and L: the flow (section Flow), the datasheet's curves, the scrambling records
@@ -86,29 +90,29 @@ column16_timing gave its 30 samples other draws than in run M.
 | function_typical | macro_checkerboard, typical | 0 bits | 0 | extracted | met |
 | checkerboard_errors | macro_checkerboard, all five corners | 0 bits | 0 | extracted | met |
 | image_errors | macro_image, all five corners | 0 bits | 0 | extracted | met |
-| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V, 100 ns period | 0 bits, t_acc 25.20 ns | 0 | extracted | met |
-| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.43 / 2.90 / 16.08 / 10.93 / 10.03 ns | none | extracted | printed |
-| (printed) macro t_acc | macro_image, same corners | 3.43 / 2.90 / 16.06 / 10.94 / 10.02 ns | none | extracted | printed |
-| (printed) macro t_qh, CLK to Q leaving the old word | both benches, same corners | 0.55 / 0.38 / 3.79 / 2.37 / 1.94 ns | none | extracted | printed |
-| access_time_typical | column64_access, typical, CLK to XOR output, later of stored 0 and 1 | 3.86 ns | at most 5 ns | extracted | met |
-| access_time | column64_access, worst of five corners (slow_cold) | 21.06 ns | at most 60 ns | extracted | met |
-| (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 3.86 / 3.21 / 21.06 / 13.99 / 11.62 ns | none | extracted | printed |
-| (printed) RWL 50% to SO 50% | same corners | 1.20 / 0.88 / 10.33 / 6.70 / 4.23 ns | none | extracted | printed |
-| rbl_capacitance_min, _max | column64_access, five corners | 49.69 to 56.24 fF | 40 to 60 fF | 16 extracted and 48 schematic rows | met |
-| margin_one | column64_margin, fast_hot, 0.75 V, 0 C / 85 C, 30 samples, worst | 446.2 / 459.6 mV | at least 100 mV | extracted | met |
-| margin_zero | same | 287.3 / 270.3 mV | at least 100 mV | extracted | met |
+| read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V, 100 ns period | 0 bits, t_acc 31.25 ns | 0 | extracted | met |
+| (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 4.01 / 3.26 / 20.01 / 13.17 / 12.26 ns | none | extracted | printed |
+| (printed) macro t_acc | macro_image, same corners | 4.00 / 3.26 / 19.98 / 13.17 / 12.26 ns | none | extracted | printed |
+| (printed) macro t_qh, CLK to Q leaving the old word | both benches, same corners | 0.55 / 0.38 / 3.80 / 2.37 / 1.94 ns | none | extracted | printed |
+| access_time_typical | column64_access, typical, CLK to XOR output, later of stored 0 and 1 | 4.42 ns | at most 5 ns | extracted | met |
+| access_time | column64_access, worst of five corners (slow_cold) | 24.72 ns | at most 60 ns | extracted | met |
+| (printed) access by corner | typical / fast_hot / slow_cold / sf_cold / fs_hot | 4.42 / 3.56 / 24.72 / 16.23 / 13.82 ns | none | extracted | printed |
+| (printed) RWL 50% to SO 50% | same corners | 1.20 / 0.88 / 10.34 / 6.70 / 4.24 ns | none | extracted | printed |
+| rbl_capacitance_min, _max | column64_access, five corners | 49.65 to 55.71 fF | 40 to 60 fF | 16 extracted and 48 schematic rows | met |
+| margin_one | column64_margin, fast_hot, 0.75 V, 0 C / 85 C, 30 samples, worst | 441.0 / 453.8 mV | at least 100 mV | extracted | met |
+| margin_zero | same | 291.4 / 274.1 mV | at least 100 mV | extracted | met |
 | (record) margins, unscrambled worst case | column64_unscrambled, same samples (run U) | stored 1: 446.1 / 457.9 mV, stored 0: 287.3 / 270.3 mV | none | extracted | recorded |
-| (printed) stored-1 margin at a 60 ns window, extrapolated from the droop | column64_margin, same | 444.2 / 435.7 mV | none | extracted | printed |
-| (printed) stored-1 droop in the read window | same | at most 0.6 mV in 9.3 to 10.6 ns / 4.5 mV in 8.2 to 9.3 ns | none | extracted | printed |
-| (printed) buffer trip point | same | 287 to 310 / 270 to 293 mV | budget 0.35 to 0.5 of VDD | extracted | printed |
-| standby_current | macro_standby, typical, 0.75 V, 27 C | 30.9 nA | at most 100 nA | extracted | met |
-| read_timing_slack | column16_timing, slow_cold / sf_cold, mean less 3 sigma of 30 samples | 1.97 / 1.53 ns | at least 0 | extracted | met |
-| read_window_mean, _sigma | same, ln(SAE closing over SO settled) | mean 0.632 / 0.654, sigma 0.110 / 0.103 | mean at least 0.54, sigma at most 0.12 | extracted | met |
-| write_timing_slack | same | 7.12 / 5.17 ns | at least 0 | extracted | met |
-| write_window_mean, _sigma | same, ln(WWL closing over the later node crossing VDD/2) | mean 2.314 / 2.432, sigma 0.103 / 0.107 | mean at least 0.54, sigma at most 0.12 | extracted | met |
+| (printed) stored-1 margin at a 60 ns window, extrapolated from the droop | column64_margin, same | 438.4 / 430.9 mV | none | extracted | printed |
+| (printed) stored-1 droop in the read window | same | at most 0.9 mV in 10.0 to 11.3 ns / 4.8 mV in 9.0 to 9.9 ns | none | extracted | printed |
+| (printed) buffer trip point | same | 291 to 314 / 274 to 298 mV | budget 0.35 to 0.5 of VDD | extracted | printed |
+| standby_current | macro_standby, typical, 0.75 V, 27 C | 31.1 nA | at most 100 nA | extracted | met |
+| read_timing_slack | column16_timing, slow_cold / sf_cold, mean less 3 sigma of 30 samples | 4.13 / 3.22 ns | at least 0 | extracted | met |
+| read_window_mean, _sigma | same, ln(SAE closing over SO settled) | mean 0.821 / 0.871, sigma 0.091 / 0.085 | mean at least 0.54, sigma at most 0.12 | extracted | met |
+| write_timing_slack | same | 8.65 / 6.44 ns | at least 0 | extracted | met |
+| write_window_mean, _sigma | same, ln(WWL closing over the later node crossing VDD/2) | mean 2.463 / 2.612, sigma 0.086 / 0.090 | mean at least 0.54, sigma at most 0.12 | extracted | met |
 | write_held | same | every sample | every sample | extracted | met |
-| start_timing_slack | same, every address bit from its register, select and deselect, clock path cut from the routed netlist | 1.26 / 1.55 ns, worst sample | at least 0 | extracted | met |
-| replica_idle_droop | column16_timing, five corners, before each edge after reset, writes and reads | at most 0.49 mV (slow_cold) | at most 10 mV | extracted | met |
+| start_timing_slack | same, every address bit from its register, select and deselect, clock path cut from the routed netlist | 2.03 / 1.54 ns, worst sample | at least 0 | extracted | met |
+| replica_idle_droop | column16_timing, five corners, before each edge after reset, writes and reads | at most 0.05 mV (fast_hot) | at most 10 mV | extracted | met |
 | replica_idle_droop_short_period | column16_timing, typical and slow_cold at 1.08 V, 20 ns period | at most 0.01 mV | at most 10 mV | extracted | met |
 | scramble_columns_checked | logic, Icarus | 242 columns | at least 242 | model | met |
 | scramble_min_ones, _max_ones | same | 6 / 10 ones | at least 6 / at most 10 | model | met |
@@ -118,26 +122,32 @@ column16_timing gave its 30 samples other draws than in run M.
 | flow_period, flow_derate | same | 20 ns, 5% | at most 20 ns, at least 5% | routed | met |
 | flow_setup_slack_slow, _fast | same | 7.467 / 7.782 ns | at least 0 | routed | met |
 | flow_hold_slack_slow, _fast | same | 0.314 / 0.132 ns | at least 0 | routed | met |
-| model_agreement | model, typical, CLK to Q, worst stored value | 2.80% | at most 15% | model against extracted | met |
-| model_rwl_so_agreement | model, typical, RWL 50% to SO 50% | 9.01% | at most 15% | model against extracted | met |
-| model_agreement_corners, model_rwl_so_agreement_corners (stretch) | model, typical / fast_hot / slow_cold / sf_cold / fs_hot | access 2.80 / 2.46 / 4.51 / 3.43 / 3.40%, RWL to SO 9.01 / 9.22 / 7.02 / 6.82 / 9.01% | at most 15% | model against extracted | met |
+| model_agreement | model, typical, CLK to Q, worst stored value | 2.84% | at most 15% | model against extracted | met |
+| model_rwl_so_agreement | model, typical, RWL 50% to SO 50% | 9.42% | at most 15% | model against extracted | met |
+| model_agreement_corners, model_rwl_so_agreement_corners (stretch) | model, typical / fast_hot / slow_cold / sf_cold / fs_hot | access 2.84 / 2.68 to 3.18%, RWL to SO 9.42 / 6.83 to 9.48% (typical / range over the five corners) | at most 15% | model against extracted | met |
 | read_errors (column alone) | column_read, typical / slow_cold / fast_hot | 0 bits | 0 | extracted | met |
 | rbl_capacitance_16 (column alone) | column_read, same | 15.27 / 15.26 / 15.46 fF | at most 16 fF | extracted | met |
 | DRC, LVS of the column | signoff/column.toml | no violation; 141 devices and 40 ports match | clean | drawn | met |
+| decode_errors (row decoder alone) | row_decoder, all 16 addresses on each enable, typical / slow_cold / fast_hot | 0 word lines | 0 | extracted | met |
+| write_errors, settle_slack (write driver alone) | write_driver, a bit cell overturned at each WD edge | 0 bits, 1.185 / 0.513 / 1.278 ns | 0, at least 0 | extracted | met |
+| sequence_errors (timer alone) | timer on the replica load, a read and a write | 0 | 0 | extracted | met |
+| rbl_rep_capacitance (replica load alone) | replica_load, over the schematic's | 0.961 / 0.958 / 0.961 | 0.94 to 1.00 | extracted | met |
+| DRC, LVS of the periphery | signoff/row_decoder.toml, write_driver.toml, timer.toml, replica_load.toml | no violation; every device and port matches | clean | drawn | met |
 
 The macro decks run at a charge tolerance of 0.5 fC (section "Run cost"), which moved t_acc and
 t_qh by at most 0.55% against the configuration's 0.1 fC. macro_standby averages the supply
 current over its 9th and 10th periods, so at the 40 ns period the macro has had 140 ns instead
 of 350 ns to settle after its last clock edge, and the figure rose from 27.7 nA in run M to
-30.9 nA. The
-datasheet's standby split keeps its own 100 ns bench.
+30.9 nA in run P and 31.1 nA in run X. The datasheet's standby split keeps its own 100 ns bench.
 
-All four planted faults were caught in run P:
+All four planted faults were caught in run X. The row decoder's and the precharge driver's slips
+are planted in the layout script as well as the schematic, since the macro simulates both blocks
+from their extraction:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/read_gate_on_write_enable.patch | the read word lines' final gates take WEN_W | access_time_typical, no read |
-| tests/faults/precharge_driver_from_delay_stage.patch | the precharge driver has the sizes of a start-delay stage, so PCH_B is released 0.73 ns after RWL | model_rwl_so_agreement, 25.4% against 9.0% clean |
+| tests/faults/read_gate_on_write_enable.patch | the read word lines' final gates take WEN_W, in the schematic and the drawn strip | access_time_typical, no read |
+| tests/faults/precharge_driver_from_delay_stage.patch | the precharge driver has the sizes of a start-delay stage, in the schematic and the drawn timer, so PCH_B is released late | model_rwl_so_agreement, 31.6% against 9.4% clean |
 | tests/faults/read_xor_removed.patch | Q is taken from SO without the read-restore XOR | logic_bench_failures, 924 failed checks |
 | tests/faults/column_rbl_via.patch (signoff/column.toml) | the RBL via to the sense buffer left out of layout/column.py | LVS, port RBL lacks the sense buffer's gate |
 
@@ -168,7 +178,8 @@ We tried these two commands in a fresh clone with an empty HOME and with neither
 FLOW_HOME in the environment. At commit 95afc55 the stock flow then failed to find the kit's
 Liberty, since the Makefile did not pass its defaults on. With both exported (commit be88abf)
 the set-up, the flow, both macro runs (zero errors, t_acc 3.4316 and 25.196 ns, as in run P) and
-the 181 tests went through, in 33 minutes beside other jobs.
+the 181 tests went through, in 33 minutes beside other jobs. That try predates the drawn
+periphery, and on it each macro run takes about a third longer (section "Run cost").
 
 ## Interface
 
@@ -338,13 +349,21 @@ and the scrambling records, each with its run.
 
 ## Run cost
 
-CI (run P) took 57:16 on 8 cores and 21,131 s of CPU, 352 core-minutes, and ended SIGNOFF PASS
-for the column and SIGNOFF PASS for sram16x16. The eleven macro runs took 270 of them, 1,352 to
-1,581 s of one core each (45,832 to 51,577 Newton iterations), eight at once. On a 2-core machine
-the same work would take at least 176 minutes, over CI's 120. The last 15 minutes of run P shared
-the machine with the timing records on 4 cores, while CI ran only its last macro runs and the
-fault runs. Both budgets are missed, CI's 50 minutes on 8 cores and 280 core-minutes and the
-macro run's 20 minutes of one core, and signoff/pending carries them as ci_time and macro_cpu.
+CI (run X) took 1:12:27 on 8 cores and 28,561 s of CPU, 476 core-minutes, and ended SIGNOFF
+PASS on all six configurations, with no other simulation on the machine. The eleven macro runs
+took 339 of them, 1,715 to 2,052 s of one core each (41,636 to 48,782 Newton iterations), eight
+at once, and column16_timing's 67 runs took 70. On a 2-core machine the same work would take at
+least 238 minutes, twice CI's 120. Both budgets are missed, CI's 50 minutes on 8 cores and 280
+core-minutes and the macro run's 20 minutes of one core, and signoff/pending carries them as
+ci_time and macro_cpu.
+
+The drawn periphery made CI 15 minutes and 124 core-minutes dearer than run P (57:16 and 352
+core-minutes on the schematic periphery). The macro runs took about the same number of Newton
+iterations as in run P, but each iteration's device load took about 39% longer (macro_checkerboard
+at typical: 1,736 s of load time for 48,165 iterations against 1,327 s for 51,168), although the
+extracted periphery adds only a few dozen devices and about 2,200 capacitors to the macro's 17,010
+equations. We have not found why. The wall time is also set by the order of the runs: the 0.6 V
+read starts only after the first eight macro runs end, and it ended last.
 
 Against the first release (run N: 1:21:47 and 493 core-minutes) three changes cut the cost:
 
