@@ -231,6 +231,6 @@ Run X, CI on a clean clone of commit dfca2ae with the row decoder, write drivers
 replica load drawn and extracted, took 1:12:27 on 8 cores and 28,561 s of CPU, 476
 core-minutes. The eleven macro runs took 339 of them (1,715 to 2,052 s each, 41,636 to 48,782
 iterations) and column16_timing 70 (62 s a run). Against run P the iterations of a macro run
-changed by -9% to +4%, but each iteration's device load took about 39% longer, although the
+fell by 2 to 10%, but each iteration's device load took about 39% longer, although the
 extraction adds only a few dozen devices and about 2,200 capacitors to about 17,000 equations. We
 have not found the cause, and it is the first lever for the next pass on run cost.

@@ -358,8 +358,8 @@ core-minutes and the macro run's 20 minutes of one core, and signoff/pending car
 ci_time and macro_cpu.
 
 The drawn periphery made CI 15 minutes and 124 core-minutes dearer than run P (57:16 and 352
-core-minutes on the schematic periphery). The macro runs took about the same number of Newton
-iterations as in run P, but each iteration's device load took about 39% longer (macro_checkerboard
+core-minutes on the schematic periphery). The macro runs took 2 to 10% fewer Newton
+iterations than in run P, but each iteration's device load took about 39% longer (macro_checkerboard
 at typical: 1,736 s of load time for 48,165 iterations against 1,327 s for 51,168), although the
 extracted periphery adds only a few dozen devices and about 2,200 capacitors to the macro's 17,010
 equations. We have not found why. The wall time is also set by the order of the runs: the 0.6 V
