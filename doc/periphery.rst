@@ -275,5 +275,5 @@ slow_cold (0.52 ns with neither enable's wire drawn, both by hand at commit d680
 replica still starts with the word line that it stands for.
 
 Each column16_timing run took 62 s of one core in run X against 45 s in run P, and each macro run
-1,715 to 2,052 s against 1,352 to 1,581 s, with about the same Newton iterations (README, section
+1,715 to 2,052 s against 1,352 to 1,581 s, with 2 to 10% fewer Newton iterations (README, section
 "Run cost").
