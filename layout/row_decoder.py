@@ -149,26 +149,18 @@ def predecoder(layout):
 
     # input buffers
     x = TIES
-    hi_pad = x + 300
-    pad_via(draw, hi_pad, x + 405)
-    draw.box("metal2", hi_pad - 100, PAD - 145, hi_pad + 100, PAD + 575)
-    hi_n = inverter(draw, x, "0.45u")
-    taps["hi_n"].append(hi_n)
-    hi_buf = inverter(draw, x + INVERTER, "0.45u")
-    draw.box("metal1", x + 690, PAD - 80, x + INVERTER + 485, PAD + 80)
-    taps["hi_buf"].append(hi_buf)
-    x += 2 * INVERTER
-    lo_pad = x + 300
-    pad_via(draw, lo_pad, x + 405)
-    draw.box("metal2", lo_pad - 100, PAD - 145, lo_pad + 100, PAD + 575)
-    lo_n = inverter(draw, x, "0.45u")
-    taps["lo_n"].append(lo_n)
-    lo_buf = inverter(draw, x + INVERTER, "0.45u")
-    draw.box("metal1", x + 690, PAD - 80, x + INVERTER + 485, PAD + 80)
-    taps["lo_buf"].append(lo_buf)
-    x += 2 * INVERTER
-    for tap in (hi_n, hi_buf, lo_n, lo_buf):
-        draw.box("metal1", tap - 105, PAD - 145, tap + 105, PAD + 145)
+    pads = []
+    for name in ("hi", "lo"):
+        pad = x + 300
+        pads.append(pad)
+        pad_via(draw, pad, x + 405)
+        draw.box("metal2", pad - 100, PAD - 145, pad + 100, PAD + 575)
+        taps[f"{name}_n"].append(inverter(draw, x, "0.45u"))
+        taps[f"{name}_buf"].append(inverter(draw, x + INVERTER, "0.45u"))
+        draw.box("metal1", x + 690, PAD - 80, x + INVERTER + 485, PAD + 80)
+        x += 2 * INVERTER
+    for name in ("hi_n", "hi_buf", "lo_n", "lo_buf"):
+        draw.box("metal1", taps[name][0] - 105, PAD - 145, taps[name][0] + 105, PAD + 145)
 
     # NAND2 and output inverter of each output
     outputs = []
@@ -197,7 +189,7 @@ def predecoder(layout):
     x -= SLOT
     draw.box("nwell", 0, NWELL_BOTTOM, x, CELL_HEIGHT + 1340)
     draw.box("psd", TIES - 180, 1490, x, CELL_HEIGHT)
-    return cell, (hi_pad, lo_pad), outputs
+    return cell, tuple(pads), outputs
 
 
 # STRIP
