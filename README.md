@@ -60,10 +60,12 @@ runs are:
   HOME, on this machine's 8 cores. It builds the flow, the routed scrambler, the clock path and
   the GDS of the five drawn blocks, runs every test and then `signoff run` on all six
   configurations, each of which ended SIGNOFF PASS. Every figure of the table comes from it
-  unless the row names another run. The later commits change documents and move Via3 and Metal4
-  into layout/draw.py. After them `make gds` wrote GDS files with the same shapes on every layer
-  as before (compared by XOR in KLayout), the 181 tests passed and the five block
-  configurations ended SIGNOFF PASS, but the whole of CI was not run again.
+  unless the row names another run. The later commits change documents, move Via3 and Metal4
+  into layout/draw.py and draw the row predecoder's two input buffers in one loop. After them
+  `make gds` wrote GDS files with the same shapes on every layer as before (compared by XOR in
+  KLayout), the 181 tests passed, and the five block configurations ended SIGNOFF PASS before
+  the last of these commits and the row decoder's DRC and LVS passed after it, but the whole of
+  CI was not run again.
 - Run P: CI on a clean clone of commit 95afc55, the same set-up on the schematic periphery.
   Its figures are in the note "Run cost" in doc/ and in the note "Drawn periphery", which
   compares the two.
