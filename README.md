@@ -64,8 +64,9 @@ runs are:
   into layout/draw.py and draw the row predecoder's two input buffers in one loop. After them
   `make gds` wrote GDS files with the same shapes on every layer as before (compared by XOR in
   KLayout), the 181 tests passed, and the five block configurations ended SIGNOFF PASS before
-  the last of these commits and the row decoder's DRC and LVS passed after it, but the whole of
-  CI was not run again.
+  the last of these commits and the row decoder's DRC and LVS passed after it. The decoder fault's
+  patch was then rebased on the new script, and with it applied column64_access at typical read
+  nothing, as the fault expects. The whole of CI was not run again.
 - Run P: CI on a clean clone of commit 95afc55, the same set-up on the schematic periphery.
   Its figures are in the note "Run cost" in doc/ and in the note "Drawn periphery", which
   compares the two.
