@@ -782,3 +782,25 @@ happened to leave room.
 
 *Fix:* the last contact of a tie ends at least 70 nm inside its active. The other blocks' ties
 kept their contacts, and every block passed DRC again.
+
+Two drawings at once
+--------------------
+
+*Failed:* in a CI run on a clean clone of commit 86facb8 (on the machine that takes the
+submissions; its log kept the last lines only), the sign-off check ``faults`` failed: the build of
+precharge_driver_from_delay_stage (``make gds`` in a patched copy) stopped with exit 1 at
+layout/column.py, while read_gate_on_write_enable, built at the same time, went through. Twelve
+copies of layout/column.py started at once here failed five times in twelve with
+``FileNotFoundError`` on ``ptap1_code.py``.
+
+*Cause:* the kit's PCell library (``sg13g2_pycell_lib``) writes each device module that has
+``#ifdef`` lines to the temporary folder as ``<module>_pre.py``, imports it and deletes it. Two
+drawings that start together write, import and delete the same files, so one deletes the other's
+module before it is read. Both faults patch a layout script and build ``make gds``, and signoff
+builds them side by side.
+
+*Fix:* layout/draw.py gives each drawing a temporary folder of its own before it imports the kit's
+library, and removes it at exit. The GDS of all five blocks is unchanged (klayout's LayoutDiff
+against the drawings before). tests/test_layout.py checks that a file of that name in the shared
+temporary folder survives a drawing (it failed before the fix), and that twelve drawings started
+at once all finish (failed in four of five tries before the fix).

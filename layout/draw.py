@@ -1,10 +1,18 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+# The kit's PCell library writes each preprocessed device module to the temporary folder under a
+# fixed name, imports it and deletes it, so two drawings started at once delete each other's
+# module. Each process gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="draw-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 LAYERS = {
