@@ -276,4 +276,6 @@ replica still starts with the word line that it stands for.
 
 Each column16_timing run took 62 s of one core in run X against 45 s in run P, and each macro run
 1,715 to 2,052 s against 1,352 to 1,581 s, with 2 to 10% fewer Newton iterations (README, section
-"Run cost").
+"Run cost"). Run C, the first six periods of macro_checkerboard on both peripheries side by side,
+gave the same load time an iteration on both (27.4 and 27.6 ms at typical), so the difference in
+cpu_s between runs X and P came from the machine, not from the drawn blocks.

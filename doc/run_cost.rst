@@ -232,5 +232,46 @@ replica load drawn and extracted, took 1:12:27 on 8 cores and 28,561 s of CPU, 4
 core-minutes. The eleven macro runs took 339 of them (1,715 to 2,052 s each, 41,636 to 48,782
 iterations) and column16_timing 70 (62 s a run). Against run P the iterations of a macro run
 fell by 2 to 10%, but each iteration's device load took about 39% longer, although the
-extraction adds only a few dozen devices and about 2,200 capacitors to about 17,000 equations. We
-have not found the cause, and it is the first lever for the next pass on run cost.
+extraction adds only a few dozen devices and about 2,200 capacitors to about 17,000 equations.
+
+Run C looked for the cause. A copy of commit 95afc55 (schematic periphery) and one of commit
+ec6fefa (drawn periphery), each with macro_checkerboard's transient cut to six periods, ran
+``signoff sim signoff/sram16x16.toml macro_checkerboard --corner typical --samples 0`` side by
+side, four ngspice runs at once on the otherwise idle machine:
+
+.. list-table:: Run C, the first six periods of macro_checkerboard
+   :header-rows: 1
+   :widths: 30 20 20 15 15
+
+   * - Run
+     - Transient iterations
+     - Accepted / rejected points
+     - Load time, s
+     - Load an iteration, ms
+   * - typical, schematic periphery
+     - 5,595
+     - 1,045 / 332
+     - 154.4
+     - 27.6
+   * - typical, drawn periphery
+     - 5,294
+     - 1,039 / 336
+     - 144.9
+     - 27.4
+   * - 0.6 V, schematic periphery
+     - 6,296
+     - 1,574 / 222
+     - 174.2
+     - 27.7
+   * - 0.6 V, drawn periphery
+     - 6,096
+     - 1,556 / 193
+     - 167.8
+     - 27.5
+
+An iteration costs the same on both, and the drawn periphery takes 3 to 5% fewer iterations, so
+the 39% came from the machine: in run X an iteration of the typical run cost 36 ms of load time,
+in run P 26 ms, and here 27.5 ms. The cpu_s of one run compares with another's only when both ran
+side by side; run X's and run P's totals differ mostly by the machine's speed on the day. The
+post-processing of run C failed, as it must, since a cut run has fewer clock edges than the
+stimulus.

@@ -79,6 +79,8 @@ runs are:
   in the note "Mismatch records of the read and write windows" in doc/.
 - Run Y: `make -j8 crossings` on the drawn periphery, in the note "Crossings of supply and
   temperature" in doc/. Run D was the same target on the schematic periphery.
+- Run C: the first six periods of macro_checkerboard at typical and 0.6 V, on commits 95afc55 and
+  ec6fefa side by side (section "Run cost").
 - Run S: both macro decks with trtol 10 added to their charge tolerance, on a copy of commit
   34af769, in the design failure notes ("Raised truncation tolerance in the macro decks").
 - Runs F, J, K and L: the flow (section Flow), the datasheet's curves, the scrambling records
@@ -360,13 +362,17 @@ least 238 minutes, twice CI's 120. Both budgets are missed, CI's 50 minutes on 8
 core-minutes and the macro run's 20 minutes of one core, and signoff/pending carries them as
 ci_time and macro_cpu.
 
-The drawn periphery made CI 15 minutes and 124 core-minutes dearer than run P (57:16 and 352
-core-minutes on the schematic periphery). The macro runs took 2 to 10% fewer Newton
-iterations than in run P, but each iteration's device load took about 39% longer (macro_checkerboard
-at typical: 1,736 s of load time for 48,165 iterations against 1,327 s for 51,168), although the
-extracted periphery adds only a few dozen devices and about 2,200 capacitors to the macro's 17,010
-equations. We have not found why. The wall time is also set by the order of the runs: the 0.6 V
-read starts only after the first eight macro runs end, and it ended last.
+Run X took 15 minutes and 124 core-minutes more than run P (57:16 and 352 core-minutes on the
+schematic periphery). Its macro runs took 2 to 10% fewer Newton iterations than in run P, but
+each iteration's device load took about 39% longer (macro_checkerboard at typical: 1,736 s of load
+time for 48,165 iterations against 1,327 s for 51,168). Run C shows that this came from the
+machine, not from the drawn periphery: the first six periods of macro_checkerboard at typical and
+at 0.6 V, run side by side on commit 95afc55 (schematic periphery) and on commit ec6fefa (drawn
+periphery), took 27.6 and 27.4 ms of load time an iteration at typical and 27.7 and 27.5 ms at
+0.6 V, and the drawn periphery 5% and 3% fewer iterations. The same machine's cost an iteration
+thus varies by a third or more between runs, and cpu_s compares only between runs made side by
+side. The wall time is also set by the order of the runs: the 0.6 V read starts only after the
+first eight macro runs end, and it ended last.
 
 Against the first release (run N: 1:21:47 and 493 core-minutes) three changes cut the cost:
 
