@@ -272,6 +272,9 @@ side, four ngspice runs at once on the otherwise idle machine:
 An iteration costs the same on both, and the drawn periphery takes 3 to 5% fewer iterations, so
 the 39% came from the machine: in run X an iteration of the typical run cost 36 ms of load time,
 in run P 26 ms, and here 27.5 ms. The cpu_s of one run compares with another's only when both ran
-side by side; run X's and run P's totals differ mostly by the machine's speed on the day. The
+side by side; run X's and run P's totals differ mostly by the machine's speed on the day. Run Z,
+CI on a clean clone of commit 8984e5c with the same netlists as run X, took 1:03:22 and 389
+core-minutes (macro runs 1,474 to 1,745 s, 42,018 to 49,132 iterations) against run X's 1:12:27
+and 476. The
 post-processing of run C failed, as it must, since a cut run has fewer clock edges than the
 stimulus.

@@ -66,7 +66,11 @@ runs are:
   KLayout), the 181 tests passed, and the five block configurations ended SIGNOFF PASS before
   the last of these commits and the row decoder's DRC and LVS passed after it. The decoder fault's
   patch was then rebased on the new script, and with it applied column64_access at typical read
-  nothing, as the fault expects. The whole of CI was not run again.
+  nothing, as the fault expects. Run Z then ran the whole of CI on them.
+- Run Z: the same CI at commit 8984e5c, after those commits and a fix that gives each drawing its
+  own temporary folder (design failure notes, "Two drawings at once"). It ended with exit 0 and
+  SIGNOFF PASS on all six configurations, all four planted faults caught, and every figure of the
+  table the same as in run X to the digits given here. Its cost is in section "Run cost".
 - Run P: CI on a clean clone of commit 95afc55, the same set-up on the schematic periphery.
   Its figures are in the note "Run cost" in doc/ and in the note "Drawn periphery", which
   compares the two.
@@ -354,13 +358,16 @@ and the scrambling records, each with its run.
 
 ## Run cost
 
-CI (run X) took 1:12:27 on 8 cores and 28,561 s of CPU, 476 core-minutes, and ended SIGNOFF
-PASS on all six configurations, with no other simulation on the machine. The eleven macro runs
-took 339 of them, 1,715 to 2,052 s of one core each (41,636 to 48,782 Newton iterations), eight
-at once, and column16_timing's 67 runs took 70. On a 2-core machine the same work would take at
-least 238 minutes, twice CI's 120. Both budgets are missed, CI's 50 minutes on 8 cores and 280
-core-minutes and the macro run's 20 minutes of one core, and signoff/pending carries them as
-ci_time and macro_cpu.
+CI on a clean clone of commit 8984e5c (run Z) took 1:03:22 on 8 cores and 23,364 s of CPU, 389
+core-minutes, and ended SIGNOFF PASS on all six configurations. A signoff fault run left over from
+work on the machine (one or two ngspice jobs) shared its first 16 minutes. The eleven macro runs
+took 297 of the 389 core-minutes, 1,474 to 1,745 s of one core each (42,018 to 49,132 Newton
+iterations), eight at once, and column16_timing's 67 runs took 55. On a 2-core machine the same work
+would take at least 195 minutes, against CI's 120. Run X, the same at commit dfca2ae, took 1:12:27
+and 476 core-minutes for the same work, with iterations within 1% of run Z's and the same figures,
+which shows how far the machine's speed moves between days (see below). Both budgets are missed,
+CI's 50 minutes on 8 cores and 280 core-minutes and the macro run's 20 minutes of one core, and
+signoff/pending carries them as ci_time and macro_cpu.
 
 Run X took 15 minutes and 124 core-minutes more than run P (57:16 and 352 core-minutes on the
 schematic periphery). Its macro runs took 2 to 10% fewer Newton iterations than in run P, but
