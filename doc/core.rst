@@ -170,16 +170,17 @@ typical,slow_cold``, run E, at commit d713737 with the timer's tracks still fixe
 At slow_cold the post-processing first stopped because the last sample lay 0.15 ns past the end of
 the run: the bench's CLK buffer now drives the core's 28 fF of CLK wire as well and is later by
 that much. Sampled 1.2 ns before each edge instead of 0.8 ns, the run read 5555 where row 0 held
-AAAA, which is the value that the deck's initial conditions give the cell, so the write was lost
-while every later access worked.
+AAAA, which is the value that the deck's initial conditions give the cell, so the write was lost.
 
 A probe of the first four periods (same netlist, by hand) showed why. WR, which rises for the
 first time at the first write, reached the timer 4.12 ns after CLK, and the timer's ACCESS rose
 only 1.36 ns before the delayed clock that samples it, too late for its pass-gate flip-flop at
-ss, 0.75 V and 0 C, so no word-line pulse followed. Later writes found WR already high. The
-scrambler's WR output drives 37.7 fF through the channel against the 10 fF that the flow sized
-its port buffer for, and column16_timing, which holds the start slack, takes the timer and the
-decoder as blocks without that wire, so its row (2.03 ns at slow_cold in run Z) could not see
-it. The macro benches therefore stay on the blocks extracted one by one until the scrambler's
-outputs drive the core's real loads, from its placement above the core with a shorter channel
-or with buffers sized for the load, and column16_timing takes the core's wire on its start path.
+ss, 0.75 V and 0 C, so no word-line pulse followed. Later accesses in that deck followed one
+another, so RD or WR was already high. An access after an idle cycle raises ACCESS from low as
+the first one does, and is lost the same way. The scrambler's WR output drives 37.7 fF through
+the channel against the 10 fF that the flow sized its port buffer for, and column16_timing, which
+holds the start slack, takes the timer and the decoder as blocks without that wire, so its row
+(2.03 ns at slow_cold in run Z) could not see it. The macro benches therefore stay on the blocks
+extracted one by one until the scrambler's outputs drive the core's real loads, from its
+placement above the core with a shorter channel or with buffers sized for the load, and
+column16_timing takes the core's wire on its start path.

@@ -3,11 +3,11 @@ sram16x16 datasheet
 
 sram16x16 is a 256-bit synchronous SRAM macro, 16 words of 16 bits, on IHP SG13G2 with the
 sg13_lv devices only. It serves as register file and scratch memory of a low-voltage
-microcontroller and reads correctly from 0.75 V to 1.32 V and 0 C to 85 C. The bit cell is an 8T
-cell (a 6T latch and a two-device read port) drawn under the ordinary logic rules. Every write is
-scrambled: each bit is inverted when the XNOR of the four address bits is 1, and the read inverts
-it back. Smooth data then no longer fills a column with one value, so the leakage that the
-unaccessed cells put on the read bitline does not follow the data.
+microcontroller and is designed to read from 0.75 V to 1.32 V and 0 C to 85 C. The bit cell is
+an 8T cell (a 6T latch and a two-device read port) drawn under the ordinary logic rules. Every
+write is scrambled: each bit is inverted when the XNOR of the four address bits is 1, and the
+read inverts it back. Smooth data then no longer fills a column with one value, so the leakage
+that the unaccessed cells put on the read bitline does not follow the data.
 
 Every figure below names its run and says whether it comes from the schematic with the extracted
 column, from the drawn column alone, or from the column model. The runs are listed at the end.
@@ -80,6 +80,11 @@ Operating conditions
    * - reset
      - RST_N low for at least one clock period after power-up
 
+On the assembled, extracted core the macro fails at ss, 0.75 V, 0 C. The first access after
+reset and every access that follows an idle cycle are lost, because RD and WR reach the timer
+too late through the core's channel (open item macro_on_core). The simulated figures in this
+datasheet are from the blocks extracted one by one, without the wire between them.
+
 Every access is timed inside the macro, so the clock sets no upper bound on any internal window.
 Below the range, at 0.6 V, typical and 27 C, the macro still wrote and read the checkerboard
 without error, with t_acc 31.25 ns at a 100 ns period (stretch row read_0v6, run X).
@@ -146,13 +151,14 @@ with its 64-row replica load.
      - 6.70 ns
      - 4.24 ns
 
-Source: run X (CI at commit dfca2ae), the extracted columns and periphery with the routed
-scrambler. Against run P on the schematic periphery, the drawn periphery, mostly the timer's longer start delay, adds
-0.6 ns to t_acc at typical and 4 ns at slow_cold (note "Drawn periphery"). The macro decks
-run at a charge tolerance of 0.5 fC, which moved t_acc and t_qh by at most 0.55% against the
-configuration's 0.1 fC (design failure notes, "Looser tolerances in the macro decks"). The
-period does not move these figures: at 40 ns the macro's t_acc at slow_cold was 16.045 ns with
-the configuration's tolerance, against 16.04 ns at 100 ns in run M.
+Source: run X (CI at commit dfca2ae), the extracted columns and periphery, each block extracted
+alone and joined by the macro's schematic, with the routed scrambler. Against run P on the
+schematic periphery, the drawn periphery, mostly the timer's longer start delay, adds 0.6 ns to
+t_acc at typical and 4 ns at slow_cold (note "Drawn periphery"). The macro decks run at a charge
+tolerance of 0.5 fC, which moved t_acc and t_qh by at most 0.55% against the configuration's
+0.1 fC (design failure notes, "Looser tolerances in the macro decks"). The period does not move
+these figures: at 40 ns the macro's t_acc at slow_cold was 16.045 ns with the configuration's
+tolerance, against 16.04 ns at 100 ns in run M.
 
 The read access of the whole macro adds clock-to-Q of the scrambler's registers, the decoder, the
 word line, the bitline, the sense latch and the read XOR. The timer starts the word line a fixed
@@ -160,7 +166,9 @@ delay after CLK, long enough for the registered address to settle through the de
 margin is the project row start_timing_slack: 2.03 ns at slow_cold and 1.54 ns at sf_cold, worst
 of 30 mismatch samples, run X. It covers every address bit from its register, and at each edge
 the row left behind must have closed (its word lines below 10% of VDD) before the next word line
-is half open.
+is half open. This slack leaves out the pulse flip-flop's own setup. At slow_cold an access whose
+ACCESS led the delayed clock by 1.36 ns was lost (run E), so a positive slack does not show that
+an access is caught.
 
 .. figure:: access_vs_supply.png
 
@@ -334,7 +342,7 @@ the 40 ns period.
    * - write slack, mean less 3 sigma
      - 7.44 ns
      - 5.38 ns
-   * - start slack, worst sample
+   * - start slack, worst sample, without the flip-flop's setup
      - 1.07 ns
      - 1.44 ns
    * - written cells that held their value
@@ -480,6 +488,9 @@ Runs
    * - X
      - ``bash .ci/run`` on a clean clone of commit dfca2ae with an empty HOME, 8 cores: every test,
        then ``signoff run`` on the six configurations, with the column and the periphery drawn
+   * - E
+     - ``signoff sim`` of macro_checkerboard at typical and slow_cold on a copy of
+       signoff/sram16x16.toml that gives the core its layout, commit d713737
    * - Y
      - ``make -j8 crossings`` on the design of commit dfca2ae, the drawn periphery
    * - Q

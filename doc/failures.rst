@@ -696,8 +696,8 @@ slow_cold.
 
 We tried 0.5 um channels first (1.88 and 6.32 ns, 4.14 ns access). At slow_cold the first read
 out of reset then opened no word line: ACCESS rose 1.18 ns before the delayed clock, less than
-the drawn pulse flip-flop needs to capture it, and only the first access raises ACCESS from low,
-since the later ones follow each other. start_slack_ns compares ACCESS with the delayed clock and
+the drawn pulse flip-flop needs to capture it, and the first access and every access after an
+idle cycle raise ACCESS from low. start_slack_ns compares ACCESS with the delayed clock and
 leaves the flip-flop's setup out, so it read 1.18 ns while the access was lost, and the rows
 failed only because the measures of that access found nothing.
 
@@ -878,9 +878,10 @@ where it had written AAAA, 16 errors. At typical the same netlist read back with
 timer below the array, and puts 37.7 fF on WR. The scrambler's port buffer was sized by the flow
 for 10 fF, so at the first write WR reached the timer 4.12 ns after CLK and the timer's ACCESS rose
 1.36 ns before the delayed clock that samples it, too late for its flip-flop at ss, 0.75 V, 0 C.
-Later writes found WR already high. column16_timing, whose start_timing_slack row holds this path
-(2.03 ns at slow_cold), takes the timer and the decoder as blocks without the channel, so the row
-could not see it.
+Later accesses in that deck followed one another, so RD or WR was already high. An access after an
+idle cycle raises ACCESS from low as the first one does, and is lost the same way.
+column16_timing, whose start_timing_slack row holds this path (2.03 ns at slow_cold), takes the
+timer and the decoder as blocks without the channel, so the row could not see it.
 
 *Fix:* none yet. The macro benches stay on the blocks extracted one by one, and the item is on
 signoff/pending (macro_on_core). The scrambler's placement above the core must drive the

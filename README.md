@@ -39,17 +39,18 @@ counter, a sign-extended word) no longer fills a column with one value.
 | timer | cells/timer.spice, layout/timer.py | start delay, pulse flip-flop, dummy word line, replica, enables | drawn and extracted (capacitance) |
 | replica_load | cells/replica_load.spice, layout/timer.py | the replica bitline's load for 16 rows | drawn and extracted (capacitance) |
 | scrambler | rtl/scrambler.sv, flow/ | registers, flip bit, write and read XORs; placed and routed in kit cells by the stock OpenROAD flow | routed netlist of kit cells with clock tree, and each net's extracted capacitance |
-| core | cells/core.spice, layout/core.py | the 16 columns, write drivers, decoder, timer and replica load, placed and wired | drawn and extracted (capacitance), in the macro benches |
-| sram16x16 | cells/sram16x16.spice | top level, the scrambler and the core | schematic around the extracted core and the routed scrambler |
+| core | cells/core.spice, layout/core.py | the 16 columns, write drivers, decoder, timer and replica load, placed and wired | drawn and extracted (capacitance) in its own bench; the macro benches run its schematic with each block extracted alone |
+| sram16x16 | cells/sram16x16.spice | top level, the scrambler and the core | the core's schematic with each block extracted alone, and the routed scrambler |
 
 Every analog block of the macro is drawn, and the blocks are placed and wired into the core.
 signoff/sram16x16.toml still simulates every bench on each block's own extraction, joined by the
-schematic of the core, since the macro on the extracted core lost its first write at slow_cold
-(note "Assembled core"). The schematics carry junction areas for LVS and
-for the benches that run them alone. The wire loads that remain estimates are those of the column
-benches, which lump fifteen columns and 48 rows into devices (word lines, SAE and PCH_B across the
-other columns, the read bitline of the 48 schematic rows), and each says where its value comes
-from. The routed scrambler is not placed beside the core yet, so the wires between the two are not
+schematic of the core, since the macro on the extracted core loses the first access after reset
+and every access that follows an idle cycle at slow_cold (note "Assembled core"). The schematics
+carry junction areas for LVS and for the benches that run them alone. The wire loads that remain
+estimates are those of the column benches, which lump fifteen columns and 48 rows into devices
+(word lines, SAE and PCH_B across the other columns, the read bitline of the 48 schematic rows),
+and each says where its value comes from. The macro benches leave out the wire between blocks.
+The routed scrambler is not placed beside the core yet, so the wires between the two are not
 drawn.
 
 ## Results
@@ -109,8 +110,8 @@ column16_timing gave its 30 samples other draws than in run M.
 | Row | Bench, condition | Result | Limit | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | macro_checkerboard, typical | 0 bits | 0 | extracted | met |
-| checkerboard_errors | macro_checkerboard, all five corners | 0 bits | 0 | extracted | met |
-| image_errors | macro_image, all five corners | 0 bits | 0 | extracted | met |
+| checkerboard_errors | macro_checkerboard, all five corners | 0 bits | 0 | extracted | met on the blocks extracted one by one; failing at slow_cold on the assembled core (macro_on_core) |
+| image_errors | macro_image, all five corners | 0 bits | 0 | extracted | met on the blocks extracted one by one; failing at slow_cold on the assembled core (macro_on_core) |
 | read_0v6 (stretch) | macro_checkerboard, typical, 0.6 V, 100 ns period | 0 bits, t_acc 31.25 ns | 0 | extracted | met |
 | (printed) macro t_acc, CLK to Q | macro_checkerboard, typical / fast_hot / slow_cold / sf_cold / fs_hot | 4.01 / 3.26 / 20.01 / 13.17 / 12.26 ns | none | extracted | printed |
 | (printed) macro t_acc | macro_image, same corners | 4.00 / 3.26 / 19.98 / 13.17 / 12.26 ns | none | extracted | printed |
@@ -265,10 +266,10 @@ Each block and the core have a configuration of kind analog (signoff/column.toml
 row_decoder.toml, write_driver.toml, timer.toml, replica_load.toml and core.toml) with DRC, LVS,
 capacitance extraction and their own rows. In signoff/sram16x16.toml each block has its layout and
 `parasitics = "c"`, and every bench runs on the blocks extracted one by one. On the extracted core
-the macro's checkerboard at slow_cold lost its first write, because the core's channel puts 38 fF
-on the scrambler's WR output, which now reaches the timer too late for the first access (note
-"Assembled core"). The macro benches move to the extracted core once the scrambler drives that
-load.
+the macro loses the first access after reset and every access that follows an idle cycle at
+slow_cold, because the core's channel puts 38 fF on the scrambler's WR output, which then reaches
+the timer too late (note "Assembled core"). The macro benches move to the extracted core once the
+scrambler drives that load.
 
 ![layout of the assembled core](doc/layout.png)
 
